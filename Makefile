@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CORNER ?= tt
+CORNERS := tt ss_hot ss_cold ff_cold
+CONFIG := signoff/lo.toml
+
+.PHONY: all build gmid test signoff bench-% record-gate-dc record-power-up datasheet clean
+
+all: build
+
+# BUILD
+build: gmid cosim
+
+gmid: $(foreach corner,$(CORNERS),build/gmid/nfet_$(corner).csv)
+
+build/gmid/nfet_%.csv: tools/gmid.py tools/kit.py signoff/lo.limits.toml
+	$(PYTHON) tools/gmid.py --corner $*
+
+include rtl/rtl.mk
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	signoff run $(CONFIG)
+
+bench-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# RECORDED RUNS
+record-gate-dc: build
+	$(PYTHON) tools/record_gate_dc.py --out runs/varactor_gate_dc.md
+
+record-power-up: build
+	$(PYTHON) tools/record_power_up.py --corner ss_cold --out runs/power_up_ss_cold.md
+
+clean:
+	rm -rf build
+
+# DATASHEET
+# Needs matplotlib, which the tests and the sign-off do not.
+datasheet: build
+	$(PYTHON) tools/datasheet.py --corner tt --csv doc/tuning_tt.csv --plot doc/plots/tuning_tt.png

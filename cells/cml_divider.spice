@@ -1,0 +1,57 @@
+.subckt cml_divider inp inn outp outn ib vdd vss
+
+* CLOCK COUPLING
+xcouple_p clock_p inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 53 fF, 0.77 of the I swing at the gates
+xcouple_n clock_n inn sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; matched to couple_p
+
+* CLOCK BIAS
+* The replica runs at 0.4 of the first divider's density, so the clocked
+* gates go below threshold at the trough of the I swing. At the higher bias the
+* latch never holds at ss_hot and the output breaks into a free-running mix.
+xreplica ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
++ ad=0.38 as=0.38 pd=3.18 ps=3.18   ; 1/5 of a clocked device, 50 uA
+* Poly bias resistors are junction-free, so the clock cannot rectify them.
+xbias_p ib clock_p vss sky130_fd_pr__res_high_po w=0.35 l=40   ; 40 kohm, corner near 60 MHz with the coupling cap
+xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=40   ; matched to bias_p
+
+* MASTER AND SLAVE
+xmaster slave_n slave_p clock_p clock_n outp outn vdd vss cml_latch scale=0.5 load_width=1.5 load_length=2
+xslave outp outn clock_n clock_p slave_p slave_n vdd vss cml_latch scale=0.5 load_width=1.5 load_length=2
+
+* WIRES
+xw_clock_p clock_p vss wire len=20
+xw_clock_n clock_n vss wire len=20
+xw_slave_p slave_p vss wire len=20
+xw_slave_n slave_n vss wire len=20
+xw_outp outp vss wire len=30
+xw_outn outn vss wire len=30
+xw_ib ib vss wire len=20
+
+.ends cml_divider
+
+* The clocked gates of the real divider are mimicked by inverted MOS capacitors,
+* so Q sees the input load of I without the divider's current.
+.subckt cml_divider_dummy inp inn ib vdd vss
+
+* CLOCK COUPLING
+xcouple_p clock_p inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; same as the divider
+xcouple_n clock_n inn sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; same as the divider
+
+* CLOCK BIAS
+xreplica ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
++ ad=0.38 as=0.38 pd=3.18 ps=3.18   ; same as the divider
+xbias_p ib clock_p vss sky130_fd_pr__res_high_po w=0.35 l=40   ; same as the divider
+xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=40   ; same as the divider
+
+* GATE LOADS
+xgate_p vss clock_p vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15
++ ad=1.885 as=2.83 pd=14.16 ps=21.24   ; both clocked gates on clock_p
+xgate_n vss clock_n vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15
++ ad=1.885 as=2.83 pd=14.16 ps=21.24   ; both clocked gates on clock_n
+
+* WIRES
+xw_clock_p clock_p vss wire len=20
+xw_clock_n clock_n vss wire len=20
+xw_ib ib vss wire len=20
+
+.ends cml_divider_dummy

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was written, and again by a second reading of the plan and the
+specification. Each case below held for the plan as it stood. The table keeps the failing case, its
+severity, what we changed, and the run that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Start-up margin about 1.8 at ss_hot, code 15, 1.4 V (4.17 GHz), with a 40 um pair at 2 mA.
+     - blocker
+     - Pair and tail sized for gm minus gds of at least 15 mS there (5 mA tail).
+     - row ``startup_margin`` (startup bench, ss_hot)
+   * - 2
+     - The varactor's range lies mostly above 0.9 V, so a code picked as the nearer neighbour can sit
+       25 to 38 MHz below the target and the loop cannot reach it (ff_cold, 2.480 GHz).
+     - blocker
+     - The search keeps the highest code whose count is at or above the target plus a drift allowance,
+       so the loop always raises the control voltage. The 0.9 to 1.4 V side is sized on the large-signal
+       C-V.
+     - rows ``band_2g400``, ``band_2g4835``, ``calibration_band``; tuning bench
+   * - 3
+     - An nfet pseudo-resistor biasing the varactor gate forward-biases its junction at the negative
+       peak, and the gate DC pumps up by 0.26 to 0.4 V over tens of microseconds.
+     - major
+     - Junction-free res_high_po bias, gate swing kept below 0.35 V peak by the coupling ratio.
+     - ``make record-gate-dc`` (20 us transient at code 0, every corner)
+   * - 4
+     - KVCO taken as 90 to 160 MHz/V, where the large-signal slope peaks near 400 MHz/V at code 0.
+     - minor
+     - KVCO is reported per code from the large-signal curve.
+     - tuning bench figures ``kvco_code*``
+   * - 5
+     - A 26 fF MIM unit spreads +17.5 and -15.6 percent, so the largest step is 75 to 80 MHz.
+     - minor
+     - Step budget taken from the kit's area and edge model.
+     - rows ``band_2g400``, ``band_2g4835``, ``calibration_band``
+   * - 6
+     - A 2/0.15 transmission gate is 483 to 655 kohm at 0.9 V at ss_cold, 1.62 V.
+     - major
+     - Hold switch sized for at most 20 kohm there, 8 reference cycles of settling before a window,
+       its noise in the FM term.
+     - macro bench at ss_cold, phase_noise bench
+   * - 7
+     - The four bit trials never count code 0, and an all-kept search wraps to code 0.
+     - minor
+     - A fifth window counts code 0 when every bit was rejected, ``cal_error`` for a target beyond
+       either end, dividers working from 4.0 to 5.8 GHz.
+     - logic bench (pending), divider checks at 4.0 and 5.8 GHz
+   * - 8
+     - CI time undercounted (177 CPU minutes before faults).
+     - minor
+     - Faults aimed at short benches only, mismatch runs kept short.
+     - CI log times in the README
+   * - 9
+     - A rail-gated MOS filter resistor is 114 to 203 Mohm at ss_cold, so the bias filter settles in
+       tens of microseconds.
+     - major
+     - Bias filter from res_high_po and MIM (about 0.5 us), first window 96 reference cycles after reset,
+       no rail-gated MOS resistor on a mid-rail node.
+     - ``make record-power-up`` (supply ramp at ss_cold)
+   * - 10
+     - CML headroom at ss_cold leaves about 0.05 V for the clocked pair and tail, and a pfet triode load
+       varies 2.3 times over corners.
+     - minor
+     - Sense pairs 20 to 40 um, the tail dropped where needed, linear loads.
+     - row ``divider_range`` at ss_cold and 5.1 GHz
+   * - 11
+     - The 0.9 to 1.4 V budget of 1.4 units was derived at code 0. Inside the band at ff_cold a step is
+       about 50 MHz, so a code just under the target plus allowance is rejected and the next one, after
+       10 MHz of drift, needs more downward reach than the varactor has.
+     - major
+     - The varactor's 0.9 to 1.4 V side covers one step plus 28 MHz at 4.80 GHz at every corner.
+     - tuning bench (pending check, see below)
+   * - 12
+     - A ``cal_start`` edge during the bias wait or in mid-search either opens a window on an unsettled
+       bias or mixes bits decided against two targets, and ``cal_error`` stays low.
+     - major
+     - Every ``cal_start`` edge latches the target and restarts the search, and no search window opens
+       earlier than 96 reference cycles after reset.
+     - logic bench (pending)
