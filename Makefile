@@ -1,18 +1,27 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
 
-.PHONY: all build gmid test signoff bench-% record-gate-dc record-power-up datasheet clean
+.PHONY: all build venv gmid test signoff bench-% record-gate-dc record-power-up datasheet clean
 
 all: build
 
 # BUILD
-build: gmid cosim
+build: venv gmid cosim
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 gmid: $(foreach corner,$(CORNERS),build/gmid/nfet_$(corner).csv)
 
-build/gmid/nfet_%.csv: tools/gmid.py tools/kit.py signoff/lo.limits.toml
+build/gmid/nfet_%.csv: tools/gmid.py tools/kit.py signoff/lo.limits.toml | venv
 	$(PYTHON) tools/gmid.py --corner $*
 
 include rtl/rtl.mk
@@ -41,4 +50,5 @@ clean:
 # DATASHEET
 # Needs matplotlib, which the tests and the sign-off do not.
 datasheet: build
+	$(VENV)/bin/pip install -q matplotlib
 	$(PYTHON) tools/datasheet.py --corner tt --csv doc/tuning_tt.csv --plot doc/plots/tuning_tt.png

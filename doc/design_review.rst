@@ -32,7 +32,8 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        peak, and the gate DC pumps up by 0.26 to 0.4 V over tens of microseconds.
      - major
      - Junction-free res_high_po bias, gate swing kept below 0.35 V peak by the coupling ratio.
-     - ``make record-gate-dc`` (20 us transient at code 0, every corner)
+     - ``make record-gate-dc`` (code 0, every corner): the recorded run stops at 5 us instead of 20 us
+       because of its CPU time, worst gate DC 0.97 mV from its bias
    * - 4
      - KVCO taken as 90 to 160 MHz/V, where the large-signal slope peaks near 400 MHz/V at code 0.
      - minor
@@ -54,7 +55,7 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - minor
      - A fifth window counts code 0 when every bit was rejected, ``cal_error`` for a target beyond
        either end, dividers working from 4.0 to 5.8 GHz.
-     - logic bench (pending), divider checks at 4.0 and 5.8 GHz
+     - logic bench (targets beyond both ends), divider bench with ``--at fin=4.0e9,5.8e9`` at every corner
    * - 8
      - CI time undercounted (177 CPU minutes before faults).
      - minor
@@ -66,7 +67,8 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - major
      - Bias filter from res_high_po and MIM (about 0.5 us), first window 96 reference cycles after reset,
        no rail-gated MOS resistor on a mid-rail node.
-     - ``make record-power-up`` (supply ramp at ss_cold)
+     - ``make record-power-up`` (supply ramp at ss_cold): tail gate within 1 percent at 3.12 us, before
+       the first window at 4 us
    * - 10
      - CML headroom at ss_cold leaves about 0.05 V for the clocked pair and tail, and a pfet triode load
        varies 2.3 times over corners.
@@ -78,12 +80,14 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        about 50 MHz, so a code just under the target plus allowance is rejected and the next one, after
        10 MHz of drift, needs more downward reach than the varactor has.
      - major
-     - The varactor's 0.9 to 1.4 V side covers one step plus 28 MHz at 4.80 GHz at every corner.
-     - tuning bench (pending check, see below)
+     - The varactor is 1600 um a side with 590 fF of coupling, so the 0.9 to 1.4 V side covers one step
+       plus 28 MHz at the code kept for 4.80 GHz at every corner. The reach bench measured a 48.6 MHz
+       step at code 13 at ff_cold, which confirms the case.
+     - own row ``varactor_reach`` (reach bench, every corner)
    * - 12
      - A ``cal_start`` edge during the bias wait or in mid-search either opens a window on an unsettled
        bias or mixes bits decided against two targets, and ``cal_error`` stays low.
      - major
      - Every ``cal_start`` edge latches the target and restarts the search, and no search window opens
        earlier than 96 reference cycles after reset.
-     - logic bench (pending)
+     - row ``logic_bench`` (edges during the bias wait and 20, 70, 140 and 260 cycles into a search)

@@ -53,6 +53,7 @@ def estimate(figures):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     tank, fm, total = estimate(read_figures(folder / "run.log"))
+    print("Estimate from .noise at the DC point with the tank equation and the FM term, not a periodic noise analysis")
     print(f"pn_tank_dbc = {tank:.2f}")
     print(f"pn_fm_dbc = {fm:.2f}")
     print(f"pn_1mhz_dbc = {total:.2f}")

@@ -1,0 +1,136 @@
+"""Own ngspice decks on the cells as they stand, for the recorded runs."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import kit
+import measure
+
+ROOT = kit.ROOT
+CELLS = ROOT / "cells"
+CONFIG = ROOT / "signoff" / "lo.toml"
+
+# ngspice prints these on a run that went wrong but still exits 0
+FAILURE_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
+                             r"no such vector|singular matrix", re.IGNORECASE)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# NETLIST
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def ports(cell):
+    path = CELLS / f"{cell}.spice"
+    if not path.is_file():
+        raise RunError(f"{path}: no such cell")
+    for line in _logical_lines(path.read_text()):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return [field for field in fields[2:] if "=" not in field]
+    raise RunError(f"{path}: no .subckt {cell}")
+
+
+def instance(name, cell, nets):
+    """Instance line of a cell with its nets given by port name, checked against the cell file."""
+    order = ports(cell)
+    missing = [port for port in order if port not in nets]
+    unknown = [port for port in nets if port not in order]
+    if missing or unknown:
+        raise RunError(f"{cell}: ports {order}, missing {missing}, unknown {unknown}")
+    return f"x{name} {' '.join(nets[port] for port in order)} {cell}"
+
+
+def spice_options():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle).get("spice", {}).get("options", "")
+
+
+def header(corner, cells):
+    """The signoff model header and options, then the cells' own files."""
+    lines = [kit.header(corner).rstrip("\n")]
+    options = spice_options()
+    if options:
+        lines.append(f".option {options}")
+    for cell in cells:
+        path = CELLS / f"{cell}.spice"
+        if not path.is_file():
+            raise RunError(f"{path}: no such cell")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+# CONTROL
+
+def window_commands(name, start, stop, vectors):
+    """Control lines that copy a time window of the plot named by $run into a plot of its own and write it.
+
+    vectors maps a column name to a saved vector, e.g. {"tank_p": "v(tank_p)"}. The copy is needed
+    because wrdata of a sliced vector runs on past its end.
+    """
+    lines = [
+        "setplot $run",
+        "let samples = length(time)",
+        f"let first = floor(samples - mean(time ge {start:.6e})*samples + 0.5)",
+        f"let last = floor(samples - mean(time gt {stop:.6e})*samples + 0.5) - 1",
+    ]
+    for column, vector in vectors.items():
+        lines.append(f"let cut_{column} = {vector}[first,last]")
+    lines.append("let cut_time = time[first,last]")
+    lines.append("setplot new")
+    for column in vectors:
+        lines.append(f"let {column} = {{$run}}.cut_{column}")
+    lines.append("let time = {$run}.cut_time")
+    lines += ["setscale time", "set wr_singlescale", f"wrdata {name}.txt {' '.join(vectors)}"]
+    return lines
+
+
+# RUNS
+
+def run(deck_path, log_path):
+    """Run ngspice in batch on a deck in its own folder; returns the CPU seconds it used."""
+    deck_path = Path(deck_path)
+    try:
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+    except FileNotFoundError as error:
+        raise RunError(f"ngspice not found: {error}") from None
+    exit_code = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+
+    text = Path(log_path).read_text(errors="replace").replace("\r", "\n")
+    failures = [line.strip() for line in text.splitlines() if FAILURE_PATTERN.search(line)]
+    if exit_code != 0:
+        raise RunError(f"{deck_path.name}: ngspice exit {exit_code}, see {log_path}")
+    if failures:
+        raise RunError(f"{deck_path.name}: {failures[0]} (see {log_path})")
+    return seconds
+
+
+def window(folder, name, columns, start, stop, step):
+    """Read a window written by window_commands; it must cover start to stop within two steps."""
+    time, values = measure.read_wrdata(Path(folder) / f"{name}.txt", len(columns), single_scale=True)
+    if time[0] > start + 2 * step or time[-1] < stop - 2 * step:
+        raise measure.MeasurementError(
+            f"{name}: window {time[0]:.4g} to {time[-1]:.4g} s, expected {start:.4g} to {stop:.4g} s")
+    return time, dict(zip(columns, values))
+
+
+def time_average(time, wave):
+    return float(((wave[1:] + wave[:-1]) * 0.5 * (time[1:] - time[:-1])).sum() / (time[-1] - time[0]))

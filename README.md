@@ -1,0 +1,98 @@
+# pigtailbandcal
+
+pigtailbandcal is a 2.4 GHz quadrature local-oscillator macro on SKY130 for the radio of a wireless
+microcontroller. An LC VCO at 4.80 to 4.97 GHz is divided by two into I and Q. The coarse band is set
+by a 4-bit binary-weighted array of cap_mim_m3_1 units switched by nfet_01v8, beside an AC-coupled
+inversion-mode pMOS varactor that a PLL elsewhere on the die drives. At power-on the band-search logic
+holds the varactor at 0.9 V, counts the divided VCO clock against the 32 MHz reference and
+binary-searches the code.
+
+```
+               vdd
+                |  tank_inductor (1 nH + 1 nH, Q 8, outside the core)
+         tank_p +------+ tank_n
+           |    cap_array[3:0]   varactor <- vctrl_mux <- vctrl / vref_cal
+           |    vco_core (cross-coupled nMOS, L = 1 um tail mirror, RC-filtered bias)
+           v
+    quad_divider (CML master-slave /2, AC-coupled clock) --> I, Q
+        |  I                          | Q
+    lo_buffer x2 (CML, 100 fF on each output pin) --> i_p i_n q_p q_n
+        |  I (cml_divider_dummy hangs on Q)
+    cml_divider (/2) --> cml_to_cmos --> tspc_div4 --> band_search.clk_div
+    clk_ref 32 MHz --> band_search --> code[3:0], hold
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`),
+with no layout extracted yet. They were printed by `signoff run signoff/lo.toml` as `.ci/run` makes it,
+on a clean clone of commit 6ef0ade, and are read from that run's `build/signoff/lo/spec/values.csv`.
+The circuits and benches have not changed since. The phase-noise rows are estimates from .noise at the DC point with
+the tank equation, not a periodic noise analysis.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 73.2 | 75.1 | 84.6 | 56.6 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 83.0 | 91.1 | 82.6 | 58.7 |
+| startup_margin, code 15, 1.4 V | at least 2 | | 2.71 | | |
+| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 1.99998 to 1.99999 | 1.99997 to 1.99998 | 1.99998 to 1.99999 | 1.99998 |
+| iq_error, core, divider and buffers (deg) | within 3 | 0.030 | -0.022 | -0.001 | 0.036 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -1.13 to 1.37 | | | |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -106.9 | -107.0 | -107.5 | -109.8 |
+| phase_noise_stretch, estimate (dBc/Hz) | at most -100 (stretch) | -106.9 | | | |
+| supply_power after the count window (mW) | at most 40 | 29.6 | | | |
+| macro_typical, whole macro I/Q error (deg) | within 3 | 0.027 | | | |
+| macro_corners, whole macro I/Q error (deg) | within 3 | 0.027 | 0.033 | 0.051 | 0.061 |
+| varactor_reach, own row (MHz) | at least 0 | 93.4 | 21.9 | 174.2 | 128.8 |
+| logic_bench, failures (RTL) | 0 | 0 | | | |
+| logic_reset, unknown outputs (RTL) | 0 | 0 | | | |
+| count_agreement, calibration_time, calibration_band, model_agreement | | pending | | | |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | | pending | | | |
+
+The macro bench also reports the transistor count over four reference cycles at code 8 (38, 36, 36
+and 39 at tt, ss_hot, ss_cold and ff_cold, with f_I of 2.406, 2.263, 2.355 and 2.546 GHz) and the
+supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The sign-off run on a clean clone of
+commit 6ef0ade took 20 minutes on 8 cores, of which the spec check took 15.
+
+Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
+that list after the sign-off run.
+
+## Sign-off
+
+The project needs the `signoff` command that is installed on the machine (`signoff help`). It runs
+every bench of `signoff/lo.toml` at the corners of the locked limits (`signoff/lo.limits.toml`,
+tt, ss_hot, ss_cold and ff_cold), with a 30-sample fixed-seed mismatch run of the quadrature bench,
+and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. While rows stand
+in `signoff/pending`, the run ends with SIGNOFF OPEN.
+
+## Set-up and use
+
+The machine provides ngspice 45, Verilator, Icarus Verilog, `signoff` and the sky130A PDK under
+`$PDK_ROOT`. On a fresh machine two commands do all the set-up and the work: `make signoff` runs the
+whole sign-off and `make test` passes the tests. Both first build a Python environment in `build/venv`
+from `requirements.txt`, the gm/ID tables and the d_cosim library.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the whole sign-off, `signoff run signoff/lo.toml` |
+| `make test` | the measurement tests (pytest) |
+| `make bench-NAME CORNER=ss_hot` | one bench at one corner |
+| `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, in `build/gmid/` |
+| `make logic-bench`, `make logic-reset` | the band-search testbench (Verilator) and reset test (Icarus) |
+| `make record-gate-dc`, `make record-power-up` | the recorded runs in `runs/` |
+| `make datasheet` | tuning curves per code at tt for the datasheet (needs matplotlib) |
+
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, then
+`signoff run signoff/lo.toml` whole, and prints `signoff/pending`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `lo_analog` is the analog top |
+| `benches/` | ngspice decks, one per bench |
+| `rtl/` | band_search and its d_cosim wrapper |
+| `tools/` | gm/ID tables, the model header, measurements and bench post-processing |
+| `tests/` | measurement tests, logic testbenches, planted faults and test cases |
+| `doc/` | datasheet, design review, logic notes, design failures |
+| `runs/` | recorded runs outside CI |

@@ -1,0 +1,97 @@
+# pigtailbandcal datasheet
+
+pigtailbandcal gives I and Q at 2.400 to 2.4835 GHz from an LC VCO at twice that frequency. A 4-bit
+switched MIM array sets the coarse band and an AC-coupled inversion-mode pMOS varactor gives the fine
+range that the PLL drives. At power-on and on every `cal_start` edge the band search picks the highest
+code whose frequency at 0.9 V is still at or above the target plus a drift allowance, so the loop
+always settles by raising the control voltage.
+
+All figures here come from the schematic with estimated wire loads. No layout has been extracted yet.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for analog and logic |
+| ibias | in | 50 uA into the macro | bias from the die's reference |
+| tank_p, tank_n, tank_ct | analog | | external inductor, centre tap at vdd |
+| vctrl | in | 0.4 to 1.4 V | fine tuning from the PLL loop filter |
+| vref_cal | in | 0.9 V | held on the varactor while hold is asserted |
+| i_p, i_n, q_p, q_n | out | CML, 100 fF load each | LO to the mixers |
+| clk_ref | in | 32 MHz CMOS | reference of the band search |
+| rst_n | in | CMOS | reset, active low, a search starts on release |
+| cal_start | in | CMOS | a search starts on every rising edge |
+| target[10:0] | in | CMOS | target in half counts, round(f_I / 2 MHz) |
+| override_en, code_override[3:0] | in | CMOS | fixed band for test |
+| window_short | in | CMOS | 4 reference cycles instead of 64, for test |
+| code[3:0], hold, cal_done | out | CMOS | band, control hold, search finished |
+| cal_error | out | CMOS | target outside every band, nearest end code kept |
+| count[9:0] | out | CMOS | last count of clk_div |
+
+A code bit that is set switches its capacitors in, so a higher code gives a lower frequency.
+
+## Electrical characteristics
+
+Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V,
+-40 C, high) and ff_cold (1.98 V, -40 C, low). The figures were printed by `signoff run signoff/lo.toml`
+on a clean clone of commit 6ef0ade.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 73.2 | 75.1 | 84.6 | 56.6 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 83.0 | 91.1 | 82.6 | 58.7 |
+| startup_margin, code 15, 1.4 V | at least 2 | | 2.71 | | |
+| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 1.99998 to 1.99999 | 1.99997 to 1.99998 | 1.99998 to 1.99999 | 1.99998 |
+| iq_error, core, divider and buffers (deg) | within 3 | 0.030 | -0.022 | -0.001 | 0.036 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -1.13 to 1.37 | | | |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -106.9 | -107.0 | -107.5 | -109.8 |
+| phase_noise_stretch, estimate (dBc/Hz) | at most -100 (stretch) | -106.9 | | | |
+| supply_power after the count window (mW) | at most 40 | 29.6 | | | |
+| macro_typical, whole macro I/Q error (deg) | within 3 | 0.027 | | | |
+| macro_corners, whole macro I/Q error (deg) | within 3 | 0.027 | 0.033 | 0.051 | 0.061 |
+| varactor_reach, own row (MHz) | at least 0 | 93.4 | 21.9 | 174.2 | 128.8 |
+| logic_bench, failures (RTL) | 0 | 0 | | | |
+| logic_reset, unknown outputs (RTL) | 0 | 0 | | | |
+| count_agreement, calibration_time, calibration_band, model_agreement | | pending | | | |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | | pending | | | |
+
+The macro bench also reports the transistor count over four reference cycles at code 8 (38, 36, 36
+and 39 at tt, ss_hot, ss_cold and ff_cold, with f_I of 2.406, 2.263, 2.355 and 2.546 GHz) and the
+supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The sign-off run on a clean clone of
+commit 6ef0ade took 20 minutes on 8 cores, of which the spec check took 15.
+
+## Tuning
+
+![Tuning per code and KVCO at tt](plots/tuning_tt.png)
+
+The curves come from `make datasheet` (transients of the loaded tank at seven control voltages per
+code, tt, schematic), and their points are in `tuning_tt.csv`. The varactor's large-signal C-V puts most
+of its range between 0.8 and 1.1 V, where KVCO at the I output peaks near 460 MHz/V at code 0 and
+300 MHz/V at code 15. Its mean over 0.4 to 1.4 V is about 210 MHz/V at code 0 (tuning bench, tt).
+
+## Band search
+
+| Step | Reference cycles |
+|---|---|
+| bias wait after reset, before the first search window | 96 |
+| hold settling after `cal_start` | 8 |
+| guard after every code change | 4 |
+| window | 64 (4 with window_short) |
+
+The search reaches its code in 292 reference cycles (9.1 us) after `cal_start` with four windows, and
+in about 452 cycles (14.1 us) from reset with five (logic testbench, RTL). The calibration rows on the
+tank model are not built yet. With override_en set, windows repeat after the guard with no bias wait,
+which the macro bench uses to count at code 8.
+
+## Notes
+
+- The phase-noise figures are estimates. The tank term takes the noise current across the tank from
+  .noise at the DC point, with the tank's loss and Q from a passive copy and the amplitude from a
+  transient. The FM term takes the .noise voltage at 1 MHz on the tuning node and the varactor gates
+  times the local KVCO. ngspice has no periodic noise analysis.
+- The tank swings 0.7 to 1.0 V single-ended peak (1.38 to 1.98 V differential, recorded runs in
+  `runs/`), above the 0.55 V of the plan, because the 5 mA tail needed for the start-up margin puts
+  the oscillator in its voltage-limited region. The pair's drains then peak near 2.7 V at tt (vdd plus
+  the single-ended amplitude). Device voltage limits are not checked by the sign-off and this is open.
+- Supply power is the analog supply current after the window has closed. The logic runs in d_cosim,
+  which draws no supply current, so its power is not in the figure.
