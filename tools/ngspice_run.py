@@ -55,6 +55,31 @@ def instance(name, cell, nets):
     return f"x{name} {' '.join(nets[port] for port in order)} {cell}"
 
 
+def loaded_tank(bits, tank_current="ib_vco", divider_current="ib_qdiv"):
+    """Netlist lines of the tank with its real load, the code bits on the nets given."""
+    rails = {"vdd": "vdd", "vss": "vss"}
+    tank = {"tank_p": "tank_p", "tank_n": "tank_n", **rails}
+    return [
+        "* TANK AND LOAD",
+        instance("inductor", "tank_inductor", {"tank_p": "tank_p", "tank_n": "tank_n", "tank_ct": "vdd"}),
+        instance("core", "vco_core", {**tank, "ib": tank_current}),
+        instance("var", "varactor", {**tank, "vtune": "vtune"}),
+        instance("array", "cap_array", {**tank, **{f"b{bit}": net for bit, net in enumerate(bits)}}),
+        instance("qdiv", "quad_divider", {"inp": "tank_p", "inn": "tank_n", "ip": "ip", "in": "in",
+                                          "qp": "qp", "qn": "qn", "ib": divider_current, **rails}),
+        "xw_tank_p tank_p vss wire len=60",
+        "xw_tank_n tank_n vss wire len=60",
+        "xw_vtune vtune vss wire len=80",
+        "",
+        "* DIVIDER OUTPUT LOADS",
+        "* lo_buffer pair gate (8 fF), cml_divider input through its coupling (6 fF) and 40 um of wire",
+        "cload_ip ip 0 20f",
+        "cload_in in 0 20f",
+        "cload_qp qp 0 20f",
+        "cload_qn qn 0 20f",
+    ]
+
+
 def spice_options():
     with open(CONFIG, "rb") as handle:
         return tomllib.load(handle).get("spice", {}).get("options", "")

@@ -47,7 +47,6 @@ def deck(corner, stop):
         control += ngspice_run.window_commands(name, start, end, COLUMNS)
     control.append("quit")
 
-    tank = {"tank_p": "tank_p", "tank_n": "tank_n", "vdd": "vdd", "vss": "vss"}
     return "\n".join([
         f"varactor gate DC at code 0 and 0.9 V, {corner}",
         ngspice_run.header(corner, CELLS),
@@ -59,23 +58,7 @@ def deck(corner, stop):
         "ivco vdd ib_vco 50u",
         "iqdiv vdd ib_qdiv 50u",
         "",
-        "* TANK AND LOAD",
-        instance("inductor", "tank_inductor", {"tank_p": "tank_p", "tank_n": "tank_n", "tank_ct": "vdd"}),
-        instance("core", "vco_core", {**tank, "ib": "ib_vco"}),
-        instance("var", "varactor", {**tank, "vtune": "vtune"}),
-        instance("array", "cap_array", {**tank, "b0": "code", "b1": "code", "b2": "code", "b3": "code"}),
-        instance("qdiv", "quad_divider", {"inp": "tank_p", "inn": "tank_n", "ip": "ip", "in": "in",
-                                          "qp": "qp", "qn": "qn", "ib": "ib_qdiv", "vdd": "vdd", "vss": "vss"}),
-        "xw_tank_p tank_p vss wire len=60",
-        "xw_tank_n tank_n vss wire len=60",
-        "xw_vtune vtune vss wire len=80",
-        "",
-        "* DIVIDER OUTPUT LOADS",
-        "* lo_buffer pair gate (8 fF), cml_divider input through its coupling (6 fF) and 40 um of wire",
-        "cload_ip ip 0 20f",
-        "cload_in in 0 20f",
-        "cload_qp qp 0 20f",
-        "cload_qn qn 0 20f",
+        *ngspice_run.loaded_tank(("code", "code", "code", "code")),
         "",
         "* START",
         "* 50 fC kick, divider from a defined state",

@@ -82,7 +82,6 @@ def deck(corner, stop):
     control.append("quit")
 
     rails = {"vdd": "vdd", "vss": "vss"}
-    tank = {"tank_p": "tank_p", "tank_n": "tank_n", **rails}
     return "\n".join([
         f"supply ramp of the bias, hold path and tank at code 8, {corner}",
         ngspice_run.header(corner, CELLS),
@@ -116,23 +115,7 @@ def deck(corner, stop):
         instance("mux", "vctrl_mux", {"vctrl": "vctrl", "vref_cal": "vref_cal", "hold": "hold",
                                       "vtune": "vtune", **rails}),
         "",
-        "* TANK AND LOAD",
-        instance("inductor", "tank_inductor", {"tank_p": "tank_p", "tank_n": "tank_n", "tank_ct": "vdd"}),
-        instance("core", "vco_core", {**tank, "ib": "ib_vco"}),
-        instance("var", "varactor", {**tank, "vtune": "vtune"}),
-        instance("array", "cap_array", {**tank, "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3"}),
-        instance("qdiv", "quad_divider", {"inp": "tank_p", "inn": "tank_n", "ip": "ip", "in": "in",
-                                          "qp": "qp", "qn": "qn", "ib": "ib_qdiv", **rails}),
-        "xw_tank_p tank_p vss wire len=60",
-        "xw_tank_n tank_n vss wire len=60",
-        "xw_vtune vtune vss wire len=80",
-        "",
-        "* DIVIDER OUTPUT LOADS",
-        "* lo_buffer pair gate (8 fF), cml_divider input through its coupling (6 fF) and 40 um of wire",
-        "cload_ip ip 0 20f",
-        "cload_in in 0 20f",
-        "cload_qp qp 0 20f",
-        "cload_qn qn 0 20f",
+        *ngspice_run.loaded_tank(("b0", "b1", "b2", "b3")),
         "",
         "* START",
         "* The symmetric tank gets no noise in a transient, so a 50 fC kick at the end of the ramp starts it.",
