@@ -26,8 +26,8 @@ binary-searches the code.
 
 Every figure below comes from the schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`),
 with no layout extracted yet. They were printed by `signoff run signoff/lo.toml` as `.ci/run` makes it,
-on a clean clone of commit 6ef0ade, and are read from that run's `build/signoff/lo/spec/values.csv`.
-The circuits and benches have not changed since. The phase-noise rows are estimates from .noise at the DC point with
+on clean clones of commits 6ef0ade and f6f2b3f, which gave the same figures, and are read from
+`build/signoff/lo/spec/values.csv` of those runs. The circuits and benches have not changed since. The phase-noise rows are estimates from .noise at the DC point with
 the tank equation, not a periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
@@ -51,8 +51,9 @@ the tank equation, not a periodic noise analysis.
 
 The macro bench also reports the transistor count over four reference cycles at code 8 (38, 36, 36
 and 39 at tt, ss_hot, ss_cold and ff_cold, with f_I of 2.406, 2.263, 2.355 and 2.546 GHz) and the
-supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The sign-off run on a clean clone of
-commit 6ef0ade took 20 minutes on 8 cores, of which the spec check took 15.
+supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The whole of `.ci/run` on a clean clone
+of commit f6f2b3f gave the same figures as on 6ef0ade and took 13 minutes on 8 cores, of which the
+spec check took 12.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.

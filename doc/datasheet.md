@@ -34,7 +34,7 @@ A code bit that is set switches its capacitors in, so a higher code gives a lowe
 
 Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V,
 -40 C, high) and ff_cold (1.98 V, -40 C, low). The figures were printed by `signoff run signoff/lo.toml`
-on a clean clone of commit 6ef0ade.
+on clean clones of commits 6ef0ade and f6f2b3f, which gave the same figures.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -57,8 +57,9 @@ on a clean clone of commit 6ef0ade.
 
 The macro bench also reports the transistor count over four reference cycles at code 8 (38, 36, 36
 and 39 at tt, ss_hot, ss_cold and ff_cold, with f_I of 2.406, 2.263, 2.355 and 2.546 GHz) and the
-supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The sign-off run on a clean clone of
-commit 6ef0ade took 20 minutes on 8 cores, of which the spec check took 15.
+supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The whole of `.ci/run` on a clean clone
+of commit f6f2b3f gave the same figures as on 6ef0ade and took 13 minutes on 8 cores, of which the
+spec check took 12.
 
 ## Tuning
 
