@@ -5,7 +5,8 @@ CORNER ?= tt
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
 
-.PHONY: all build venv gmid test signoff bench-% record-gate-dc record-power-up datasheet clean
+.PHONY: all build venv gmid test signoff bench-% record-gate-dc record-power-up record-crossings \
+	record-settling record-mismatch datasheet clean
 
 all: build
 
@@ -43,6 +44,15 @@ record-gate-dc: build
 
 record-power-up: build
 	$(PYTHON) tools/record_power_up.py --corner ss_cold --out runs/power_up_ss_cold.md
+
+record-crossings: build
+	$(PYTHON) tools/record_crossings.py --out runs/crossings.md
+
+record-settling: build
+	$(PYTHON) tools/record_settling.py --out runs/vco_settling.md
+
+record-mismatch: build
+	$(PYTHON) tools/record_mismatch.py --samples 300 --out runs/iq_mismatch_300.md
 
 clean:
 	rm -rf build
