@@ -4,6 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
+CROSSINGS := signoff/crossings.toml
 
 .PHONY: all build venv gmid test signoff bench-% record-gate-dc record-power-up record-crossings \
 	record-settling record-mismatch datasheet clean
@@ -34,6 +35,7 @@ test: build
 # SIGN-OFF
 signoff: build
 	signoff run $(CONFIG)
+	signoff run $(CROSSINGS)
 
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
