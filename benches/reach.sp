@@ -22,9 +22,14 @@ set resultplot = $curplot
 * Stage 0 keeps the highest code at or above 4.80 GHz plus the 12 MHz drift
 * allowance at 0.9 V, as the band search does, and stage 1 counts code 0 when
 * every bit was rejected. Stage 2 takes that code to 1.4 V and stage 3 the next
-* code at 0.9 V. The loop must then reach one step plus 28 MHz below 0.9 V's
-* frequency: a count, the allowance and 10 MHz of drift after calibration.
+* code at 0.9 V. The loop must then reach one step plus 30 MHz below 0.9 V's
+* frequency (a count of 8 MHz, the 12 MHz allowance and 10 MHz of drift after
+* calibration) plus the settling bound.
+* The points are read within 8.5 ns of the kick, before the slow nodes have
+* settled, so the need adds the largest early error of the settling record
+* (make record-settling, runs/vco_settling.md).
 let target = 4.812e9
+let settle_bound_mhz = 7.6
 let stage = 0
 let step = 8
 let code = 0
@@ -112,7 +117,7 @@ if failed = 0
   echo "reach_mhz = $&reach_mhz"
   if f_next > 0
     let step_mhz = (f_kept - f_next) / 1e6
-    let margin_mhz = reach_mhz - step_mhz - 28
+    let margin_mhz = reach_mhz - step_mhz - 30 - settle_bound_mhz
     echo "step_mhz = $&step_mhz"
     echo "margin_mhz = $&margin_mhz"
   else

@@ -91,3 +91,43 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - Every ``cal_start`` edge latches the target and restarts the search, and no search window opens
        earlier than 96 reference cycles after reset.
      - row ``logic_bench`` (edges during the bias wait and 20, 70, 140 and 260 cycles into a search)
+   * - 13
+     - First divider at the crossings, 400 mV peak-to-peak: at ff, 1.62 V, 105 C, res and cap low the ratio
+       was 1.05 to 1.17 from 4.6 to 5.1 GHz with 0.22 V of I swing, and at ss, 1.98 V, -40 C, res and cap
+       low, 4.6 GHz gave 1.71 (the latch's own toggle near 2.69 GHz).
+     - blocker
+     - Open. The latch is not yet resized for these crossings.
+     - rows ``divider_range_fast_hot`` (ff_cold at 1.62 V and 105 C) and ``divider_range_slow_cold``
+       (crossings configuration), both listed as unmet; ``make record-crossings``
+   * - 14
+     - Varactor reach at fast pMOS and hot: -11.1 MHz at ff, 1.62 V, 105 C, res and cap low (code 9 kept),
+       because the pMOS threshold falls and less of the C-V change lies above the 0.9 V hold. The need was
+       also 2 MHz short of its parts (a count, the allowance and 10 MHz of drift make 30 MHz).
+     - blocker
+     - The need is now one step plus 30 MHz plus the settling bound. The varactor itself is not yet
+       mended.
+     - rows ``varactor_reach``, ``varactor_reach_fast_hot`` and, in the crossings configuration,
+       ``varactor_reach`` at sf, 1.62 V, 105 C; the unmet ones are listed with their figures
+   * - 15
+     - Device voltages above the rating: off array plates swung up to 2.44 V (tt) and 2.72 V (ff_cold)
+       against a switch gate at 0 V, and the pair reached 2.08 V at ss, 1.98 V, -40 C.
+     - major
+     - Off plates biased at vdd/2 through res_high_po from a divider on the bit's off line, on plates
+       held at about 0.04 vdd, gate lines fed through 50 kohm, and a 4 mA tail, under which the tank is
+       current-limited. Every tank device now stays at or below 1.98 V (worst a bit buffer at the supply).
+     - rows ``device_stress`` (every corner), ``device_stress_fast_hot``,
+       ``device_stress_slow_high_supply`` and ``device_stress`` of the crossings configuration
+   * - 16
+     - A pole in the tuning port: the varactor gate resistor (about 22 kohm against 7.2 pF a side) and the
+       subthreshold loop switch of vctrl_mux at ss_cold (about 15 kohm) put 50 to 157 ns time constants
+       between vctrl and the VCO frequency.
+     - major
+     - Open. The gate bias and the mux are not yet rebudgeted.
+     - row ``tuning_port_settling`` (every corner), listed as unmet because its bench is not built yet
+   * - 17
+     - Frequencies read before the slow nodes settle: the tuning, reach and phase-noise benches read the
+       VCO within 8.5 ns of a kick, while the search counts microseconds later.
+     - major
+     - A recorded run bounds the early error at codes 0, 8 and 15 at every corner, and the reach need adds
+       that bound. The plates settle within the 125 ns guard after a code change.
+     - ``make record-settling`` (``runs/vco_settling.md``); row ``varactor_reach``

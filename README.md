@@ -81,6 +81,9 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, in `build/gmid/` |
 | `make logic-bench`, `make logic-reset` | the band-search testbench (Verilator) and reset test (Icarus) |
 | `make record-gate-dc`, `make record-power-up` | the recorded runs in `runs/` |
+| `make record-settling` | early against settled VCO frequency at codes 0, 8 and 15, every corner, in `runs/` |
+| `make record-crossings` | each block's shortest bench at every crossing of `sweeps/crossings.toml`, in `runs/` |
+| `make record-mismatch` | 300 mismatch samples of the quadrature bench, in `runs/` |
 | `make datasheet` | tuning curves per code at tt for the datasheet (needs matplotlib) |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, then
@@ -97,3 +100,4 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `tests/` | measurement tests, logic testbenches, planted faults and test cases |
 | `doc/` | datasheet, design review, logic notes, design failures |
 | `runs/` | recorded runs outside CI |
+| `sweeps/` | the crossing corners of the recorded crossing sweep |
