@@ -25,35 +25,41 @@ binary-searches the code.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`),
-with no layout extracted yet. They were printed by `signoff run signoff/lo.toml` as `.ci/run` makes it,
-on clean clones of commits 6ef0ade and f6f2b3f, which gave the same figures, and are read from
-`build/signoff/lo/spec/values.csv` of those runs. The circuits and benches have not changed since. The phase-noise rows are estimates from .noise at the DC point with
-the tank equation, not a periodic noise analysis.
+with no layout extracted yet. After the array's plate bias and the 4 mA tail went in, each bench was
+run alone with `signoff sim signoff/lo.toml BENCH --corner CORNER` on the circuit of commit 41cfa54,
+and the table gives those runs. The divider figures come from the clean-clone runs of commits
+6ef0ade and f6f2b3f, because quad_divider and its bench have not changed since. The reach row's need
+was raised afterwards from one step plus 28 MHz to one step plus 30 MHz plus the 7.6 MHz settling
+bound, so its figures below are the measured margins less 9.6 MHz, and the two crossing rows were run
+with the new need (commit 6b93e7f). A whole `.ci/run` on a clean clone of this commit was started
+but its figures are not in this table. The phase-noise rows are estimates from .noise at the DC point
+with the tank equation, not a periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 73.2 | 75.1 | 84.6 | 56.6 |
-| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 83.0 | 91.1 | 82.6 | 58.7 |
-| startup_margin, code 15, 1.4 V | at least 2 | | 2.71 | | |
+| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 64.7 | 86.8 | 78.3 | 61.8 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 74.9 | 85.4 | 91.7 | 57.2 |
+| startup_margin, code 15, 1.4 V | at least 2 | | 2.42 | | |
 | divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 1.99998 to 1.99999 | 1.99997 to 1.99998 | 1.99998 to 1.99999 | 1.99998 |
-| iq_error, core, divider and buffers (deg) | within 3 | 0.030 | -0.022 | -0.001 | 0.036 |
-| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -1.13 to 1.37 | | | |
-| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -106.9 | -107.0 | -107.5 | -109.8 |
-| phase_noise_stretch, estimate (dBc/Hz) | at most -100 (stretch) | -106.9 | | | |
-| supply_power after the count window (mW) | at most 40 | 29.6 | | | |
-| macro_typical, whole macro I/Q error (deg) | within 3 | 0.027 | | | |
-| macro_corners, whole macro I/Q error (deg) | within 3 | 0.027 | 0.033 | 0.051 | 0.061 |
-| varactor_reach, own row (MHz) | at least 0 | 93.4 | 21.9 | 174.2 | 128.8 |
-| logic_bench, failures (RTL) | 0 | 0 | | | |
-| logic_reset, unknown outputs (RTL) | 0 | 0 | | | |
+| iq_error, core, divider and buffers (deg) | within 3 | 0.023 | -0.047 | -0.007 | 0.043 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | within -2.3 to 2.3 | | | |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -105.8 | -107.6 | -105.2 | -111.8 |
+| macro_corners, whole macro I/Q error (deg) | within 3 | 0.023 | 0.032 | 0.048 | 0.047 |
+| supply_power after the count window (mW) | at most 40 | 27.0 | | | |
+| varactor_reach, own row (MHz) | at least 0 | 85.9 | 12.35 | 173.6 | 121.9 |
+| device_stress, peak device voltage (V) | at most 1.98 | 1.80 | 1.62 | 1.64 | 1.98 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | -20.8, unmet |
+| divider_range_fast_hot, ff_cold at 1.62 V, 105 C | 1.999 to 2.001 | | | | no ratio, unmet |
+| tuning_port_settling (ns) | at most 75 | bench not built | | | |
 | count_agreement, calibration_time, calibration_band, model_agreement | | pending | | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | pending | | | |
 
-The macro bench also reports the transistor count over four reference cycles at code 8 (38, 36, 36
-and 39 at tt, ss_hot, ss_cold and ff_cold, with f_I of 2.406, 2.263, 2.355 and 2.546 GHz) and the
-supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The whole of `.ci/run` on a clean clone
-of commit f6f2b3f gave the same figures as on 6ef0ade and took 13 minutes on 8 cores, of which the
-spec check took 12.
+At the nine crossings of `sweeps/crossings.toml` the stress bench gave 1.62 to 1.98 V, which met the
+row everywhere. The crossings configuration of CI keeps those crossings that no CI corner reproduces.
+There, varactor_reach at sf, 1.62 V, 105 C gave -1.0 MHz and divider_range_slow_cold at ss, 1.98 V,
+-40 C, res and cap low gave a ratio of 1.71 at 4.6 GHz (first circuit). Both are unmet. The 300-sample
+mismatch record (`make record-mismatch`) and the crossing record (`make record-crossings`) have not
+been run on this circuit.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
