@@ -25,15 +25,12 @@ binary-searches the code.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`),
-with no layout extracted yet. After the array's plate bias and the 4 mA tail went in, each bench was
-run alone with `signoff sim signoff/lo.toml BENCH --corner CORNER` on the circuit of commit 41cfa54,
-and the table gives those runs. The divider figures come from the clean-clone runs of commits
-6ef0ade and f6f2b3f, because quad_divider and its bench have not changed since. The reach row's need
-was raised afterwards from one step plus 28 MHz to one step plus 30 MHz plus the 7.6 MHz settling
-bound, so its figures below are the measured margins less 9.6 MHz, and the two crossing rows were run
-with the new need (commit 6b93e7f). A whole `.ci/run` on a clean clone of this commit was started
-but its figures are not in this table. The phase-noise rows are estimates from .noise at the DC point
-with the tank equation, not a periodic noise analysis.
+with no layout extracted yet. They were printed by `signoff run` of `signoff/lo.toml` and
+`signoff/crossings.toml` as `.ci/run` makes it, on a clean clone of commit 6b93e7f with an empty HOME,
+and are read from `build/signoff/*/spec/values.csv` of that run. Both configurations ended SIGNOFF
+OPEN. The run took 36 minutes on 8 cores that other simulations were sharing (spec check 32 minutes,
+faults 35 s, crossings 43 s). Later commits change only documents. The phase-noise rows are estimates
+from .noise at the DC point with the tank equation, not a periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -42,24 +39,28 @@ with the tank equation, not a periodic noise analysis.
 | startup_margin, code 15, 1.4 V | at least 2 | | 2.42 | | |
 | divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 1.99998 to 1.99999 | 1.99997 to 1.99998 | 1.99998 to 1.99999 | 1.99998 |
 | iq_error, core, divider and buffers (deg) | within 3 | 0.023 | -0.047 | -0.007 | 0.043 |
-| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | within -2.3 to 2.3 | | | |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -1.91 to 2.13 | | | |
 | phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -105.8 | -107.6 | -105.2 | -111.8 |
 | macro_corners, whole macro I/Q error (deg) | within 3 | 0.023 | 0.032 | 0.048 | 0.047 |
 | supply_power after the count window (mW) | at most 40 | 27.0 | | | |
 | varactor_reach, own row (MHz) | at least 0 | 85.9 | 12.35 | 173.6 | 121.9 |
 | device_stress, peak device voltage (V) | at most 1.98 | 1.80 | 1.62 | 1.64 | 1.98 |
+| device_stress_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (V) | at most 1.98 | | | | 1.62, 1.98 |
+| device_stress_slow_high_supply, ss_cold at 1.98 V (V) | at most 1.98 | | | 1.98 | |
 | varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | -20.8, unmet |
 | divider_range_fast_hot, ff_cold at 1.62 V, 105 C | 1.999 to 2.001 | | | | no ratio, unmet |
 | tuning_port_settling (ns) | at most 75 | bench not built | | | |
 | count_agreement, calibration_time, calibration_band, model_agreement | | pending | | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | pending | | | |
 
-At the nine crossings of `sweeps/crossings.toml` the stress bench gave 1.62 to 1.98 V, which met the
-row everywhere. The crossings configuration of CI keeps those crossings that no CI corner reproduces.
-There, varactor_reach at sf, 1.62 V, 105 C gave -1.0 MHz and divider_range_slow_cold at ss, 1.98 V,
--40 C, res and cap low gave a ratio of 1.71 at 4.6 GHz (first circuit). Both are unmet. The 300-sample
-mismatch record (`make record-mismatch`) and the crossing record (`make record-crossings`) have not
-been run on this circuit.
+The crossings configuration keeps the crossings that no CI corner reproduces. There the stress
+bench gave 1.98 V (ss_1v98_cold_low, ff_cold_high), 1.62 V (sf_1v62_hot, ff_hot_high), 1.654 V
+(ss_hot_low) and 1.704 V (ss_cold_low), all met. varactor_reach at sf_1v62_hot gave -1.01 MHz and
+divider_range_slow_cold gave no ratio at 4.6 GHz at ss_1v98_cold_low, both unmet. The 1.98 V figures
+are a bit buffer at the supply itself; the stress figure is rounded to 0.1 mV (see the datasheet).
+The macro bench counted 38, 36, 37 and 40 at tt, ss_hot, ss_cold and ff_cold. The 300-sample mismatch
+record (`make record-mismatch`) and the crossing record (`make record-crossings`) have not been run
+on this circuit.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
@@ -69,7 +70,8 @@ that list after the sign-off run.
 The project needs the `signoff` command that is installed on the machine (`signoff help`). It runs
 every bench of `signoff/lo.toml` at the corners of the locked limits (`signoff/lo.limits.toml`,
 tt, ss_hot, ss_cold and ff_cold), with a 30-sample fixed-seed mismatch run of the quadrature bench,
-and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. While rows stand
+and holds each figure to its limit. `signoff/crossings.toml` runs the short benches at the
+crossings of the specification's ranges that no CI corner reproduces, and `.ci/run` runs both. Only a last line of SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending`, the run ends with SIGNOFF OPEN.
 
 ## Set-up and use

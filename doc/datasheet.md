@@ -33,8 +33,10 @@ A code bit that is set switches its capacitors in, so a higher code gives a lowe
 ## Electrical characteristics
 
 Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V,
--40 C, high) and ff_cold (1.98 V, -40 C, low). The figures were printed by `signoff run signoff/lo.toml`
-on clean clones of commits 6ef0ade and f6f2b3f, which gave the same figures.
+-40 C, high) and ff_cold (1.98 V, -40 C, low). The table below gives the first circuit, printed by
+`signoff run signoff/lo.toml` on clean clones of commits 6ef0ade and f6f2b3f. The array's plate bias
+and the 4 mA tail have changed it since, and the README's results table gives the figures of the
+current circuit from a clean clone of commit 6b93e7f.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
