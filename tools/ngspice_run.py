@@ -80,6 +80,34 @@ def loaded_tank(bits, tank_current="ib_vco", divider_current="ib_qdiv"):
     ]
 
 
+def kicked_tank_deck(title, corner, cells, vtune, sources, bits, control):
+    """A deck of the loaded tank at vtune, started by a 50 fC kick with the divider set."""
+    return "\n".join([
+        title,
+        header(corner, cells),
+        "* SUPPLY AND CONTROL",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"vtune vtune 0 {vtune:g}",
+        "ivco vdd ib_vco 50u",
+        "iqdiv vdd ib_qdiv 50u",
+        *sources,
+        "",
+        *loaded_tank(bits),
+        "",
+        "* START",
+        "* 50 fC kick, divider from a defined state",
+        "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)",
+        ".ic v(ip)={vdd} v(in)={vdd-0.75} v(qp)={vdd} v(qn)={vdd-0.75}",
+        "",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
 def spice_options():
     with open(CONFIG, "rb") as handle:
         return tomllib.load(handle).get("spice", {}).get("options", "")

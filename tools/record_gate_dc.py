@@ -47,30 +47,8 @@ def deck(corner, stop):
         control += ngspice_run.window_commands(name, start, end, COLUMNS)
     control.append("quit")
 
-    return "\n".join([
-        f"varactor gate DC at code 0 and 0.9 V, {corner}",
-        ngspice_run.header(corner, CELLS),
-        "* SUPPLY AND CONTROL",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vtune vtune 0 0.9",
-        "vcode code 0 0",
-        "ivco vdd ib_vco 50u",
-        "iqdiv vdd ib_qdiv 50u",
-        "",
-        *ngspice_run.loaded_tank(("code", "code", "code", "code")),
-        "",
-        "* START",
-        "* 50 fC kick, divider from a defined state",
-        "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)",
-        ".ic v(ip)={vdd} v(in)={vdd-0.75} v(qp)={vdd} v(qn)={vdd-0.75}",
-        "",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    return ngspice_run.kicked_tank_deck(f"varactor gate DC at code 0 and 0.9 V, {corner}", corner, CELLS, 0.9,
+                                        ["vcode code 0 0"], ("code", "code", "code", "code"), control)
 
 
 # MEASURES

@@ -52,30 +52,8 @@ def deck(corner, code):
         control += ngspice_run.window_commands(name, start, stop, COLUMNS)
     control.append("quit")
     bits = [line for bit in range(4) for line in bit_source(bit, code, partner)]
-    return "\n".join([
-        f"VCO settling at code {code}, {corner}",
-        ngspice_run.header(corner, CELLS),
-        "* SUPPLY AND CONTROL",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        f"vtune vtune 0 {VTUNE}",
-        "ivco vdd ib_vco 50u",
-        "iqdiv vdd ib_qdiv 50u",
-        *bits,
-        "",
-        *ngspice_run.loaded_tank(("b0", "b1", "b2", "b3")),
-        "",
-        "* START",
-        "* 50 fC kick, divider from a defined state",
-        "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)",
-        ".ic v(ip)={vdd} v(in)={vdd-0.75} v(qp)={vdd} v(qn)={vdd-0.75}",
-        "",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    return ngspice_run.kicked_tank_deck(f"VCO settling at code {code}, {corner}", corner, CELLS, VTUNE,
+                                        bits, ("b0", "b1", "b2", "b3"), control)
 
 
 # MEASURES
