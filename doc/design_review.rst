@@ -97,8 +97,10 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        low, 4.6 GHz gave 1.71 (the latch's own toggle near 2.69 GHz).
      - blocker
      - Open. The latch is not yet resized for these crossings.
-     - rows ``divider_range_fast_hot`` (ff_cold at 1.62 V and 105 C) and ``divider_range_slow_cold``
-       (crossings configuration), both listed as unmet; ``make record-crossings``
+     - rows ``divider_range_fast_hot`` (ff_cold at 105 C, 1.62 and 1.98 V) and ``divider_range`` of the
+       crossings configuration, both listed as unmet; ``make record-crossings`` (``runs/crossings.md``),
+       which also found the divider failing at sf, 1.62 V, 105 C and at ss, 1.62 V, 105 and -40 C with
+       res and cap low
    * - 14
      - Varactor reach at fast pMOS and hot: -11.1 MHz at ff, 1.62 V, 105 C, res and cap low (code 9 kept),
        because the pMOS threshold falls and less of the C-V change lies above the 0.9 V hold. The need was
@@ -107,7 +109,9 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - The need is now one step plus 30 MHz plus the settling bound. The varactor itself is not yet
        mended.
      - rows ``varactor_reach``, ``varactor_reach_fast_hot`` and, in the crossings configuration,
-       ``varactor_reach`` at sf, 1.62 V, 105 C; the unmet ones are listed with their figures
+       ``varactor_reach`` at sf, 1.62 V, 105 C, ss, 1.62 V, 105 C with res and cap low and ff, 1.62 V,
+       105 C with res and cap high (found by ``make record-crossings``); the unmet ones are listed with
+       their figures
    * - 15
      - Device voltages above the rating: off array plates swung up to 2.44 V (tt) and 2.72 V (ff_cold)
        against a switch gate at 0 V, and the pair reached 2.08 V at ss, 1.98 V, -40 C.

@@ -53,14 +53,19 @@ from .noise at the DC point with the tank equation, not a periodic noise analysi
 | count_agreement, calibration_time, calibration_band, model_agreement | | pending | | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | pending | | | |
 
-The crossings configuration keeps the crossings that no CI corner reproduces. There the stress
-bench gave 1.98 V (ss_1v98_cold_low, ff_cold_high), 1.62 V (sf_1v62_hot, ff_hot_high), 1.654 V
-(ss_hot_low) and 1.704 V (ss_cold_low), all met. varactor_reach at sf_1v62_hot gave -1.01 MHz and
-divider_range_slow_cold gave no ratio at 4.6 GHz at ss_1v98_cold_low, both unmet. The 1.98 V figures
-are a bit buffer at the supply itself; the stress figure is rounded to 0.1 mV (see the datasheet).
-The macro bench counted 38, 36, 37 and 40 at tt, ss_hot, ss_cold and ff_cold. The 300-sample mismatch
-record (`make record-mismatch`) and the crossing record (`make record-crossings`) have not been run
-on this circuit.
+The crossings configuration keeps the crossings that no CI corner reproduces. In the clean-clone run
+the stress bench gave 1.98 V (ss_1v98_cold_low, ff_cold_high), 1.62 V (sf_1v62_hot, ff_hot_high),
+1.654 V (ss_hot_low) and 1.704 V (ss_cold_low), all met. The bit buffers at the supply give the 1.98 V
+figures, and the stress figure is rounded to 0.1 mV (see the datasheet). The macro bench counted 38,
+36, 37 and 40 at tt, ss_hot, ss_cold and ff_cold.
+
+The crossing record (`runs/crossings.md`, divider, reach and startup benches) then found more failing
+crossings. The first divider fails at sf 1.62 V 105 C (ratio 1.12) and at ss 1.62 V 105 C and -40 C
+with res and cap low (1.19 and 1.59), and at ff 1.98 V 105 C (1.04). The reach falls short at ss
+1.62 V 105 C with res and cap low (-9.12 MHz) and at ff 1.62 V 105 C with res and cap high
+(-5.51 MHz). These cases were added as rows after the clean-clone run and are listed as unmet. A
+`signoff run signoff/crossings.toml` with them ended SIGNOFF OPEN. The 300-sample mismatch record
+(`make record-mismatch`) has not been run on this circuit.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
