@@ -29,7 +29,7 @@ with no layout extracted yet. They were printed by `signoff run` of `signoff/lo.
 `signoff/crossings.toml` as `.ci/run` makes it, on a clean clone of commit 6b93e7f with an empty HOME,
 and are read from `build/signoff/*/spec/values.csv` of that run. Both configurations ended SIGNOFF
 OPEN. The run took 36 minutes on 8 cores that other simulations were sharing (spec check 32 minutes,
-faults 35 s, crossings 43 s). Later commits change only documents. The phase-noise rows are estimates
+faults 35 s, crossings 43 s). Later commits add only rows at crossings and documents. The phase-noise rows are estimates
 from .noise at the DC point with the tank equation, not a periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
