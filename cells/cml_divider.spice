@@ -15,8 +15,16 @@ xbias_p ib clock_p vss sky130_fd_pr__res_high_po w=0.35 l=40   ; 40 kohm, corner
 xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=40   ; matched to bias_p
 
 * MASTER AND SLAVE
-xmaster slave_n slave_p clock_p clock_n outp outn vdd vss cml_latch scale=0.5 load_width=1.5 load_length=2
-xslave outp outn clock_n clock_p slave_p slave_n vdd vss cml_latch scale=0.5 load_width=1.5 load_length=2
+* Loads 1.5 um by 4 um (1128 ohm at tt, 937 at res low and cold, 1340 at
+* ff_hot_high): with 1.5 by 2 (695 ohm) the hold loop gain, gm of a latch device
+* times R with the drains' gds, was 0.78 to 0.84 at the hot low-resistance
+* crossings (1.01 at tt), so the latch never regenerated and the chain stopped
+* there once the first divider divided. Now 1.12 at ff_1v62_hot, 1.47 at tt;
+* the current is unchanged (0.29 mA a clocked device at tt), R times C is 68 to
+* 118 ps against 84 to 89 fF an output, and the output swings 0.62 to 1.44 V.
+* 1.5 by 3 still stops at ff_1v62_hot.
+xmaster slave_n slave_p clock_p clock_n outp outn vdd vss cml_latch scale=0.5 load_width=1.5 load_length=4
+xslave outp outn clock_n clock_p slave_p slave_n vdd vss cml_latch scale=0.5 load_width=1.5 load_length=4
 
 * WIRES
 xw_clock_p clock_p vss wire len=20
