@@ -96,11 +96,13 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        was 1.05 to 1.17 from 4.6 to 5.1 GHz with 0.22 V of I swing, and at ss, 1.98 V, -40 C, res and cap
        low, 4.6 GHz gave 1.71 (the latch's own toggle near 2.69 GHz).
      - blocker
-     - Open. The latch is not yet resized for these crossings.
+     - The latches ran on their own at 3.2 to 4.7 GHz at the output with a hold gain near 1 when hot, so
+       the window sat on the low skirt of the sensitivity curve. The replica now sets 0.58 mA a clocked
+       device at tt and the loads are 3 by 5.5 um (second divider 1.5 by 4 um), so the latches run at
+       2.1 to 3.0 GHz with a hold gain of 1.35 or more. Ratio 2 at every case below.
      - rows ``divider_range_fast_hot`` (ff_cold at 105 C, 1.62 and 1.98 V) and ``divider_range`` of the
-       crossings configuration, both listed as unmet; ``make record-crossings`` (``runs/crossings.md``),
-       which also found the divider failing at sf, 1.62 V, 105 C and at ss, 1.62 V, 105 and -40 C with
-       res and cap low
+       crossings configuration (ss, 1.98 V, -40 C, sf, 1.62 V, 105 C and ss, 1.62 V, 105 and -40 C, res
+       and cap low), first found by ``make record-crossings`` (``runs/crossings.md``)
    * - 14
      - Varactor reach at fast pMOS and hot: -11.1 MHz at ff, 1.62 V, 105 C, res and cap low (code 9 kept),
        because the pMOS threshold falls and less of the C-V change lies above the 0.9 V hold. The need was
