@@ -6,13 +6,13 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: all build venv gmid test signoff bench-% record-gate-dc record-power-up record-crossings \
+.PHONY: all build venv gmid gds test signoff bench-% record-gate-dc record-power-up record-crossings \
 	record-settling record-mismatch datasheet clean
 
 all: build
 
 # BUILD
-build: venv gmid cosim
+build: venv gmid cosim gds
 
 venv: $(VENV)/installed
 
@@ -27,6 +27,15 @@ build/gmid/nfet_%.csv: tools/gmid.py tools/kit.py signoff/lo.limits.toml | venv
 	$(PYTHON) tools/gmid.py --corner $*
 
 include rtl/rtl.mk
+
+# LAYOUT
+# Every drawn block is written by layout/draw.py from its own layout/BLOCK.py.
+DRAWN := $(basename $(notdir $(filter-out layout/draw.py,$(wildcard layout/*.py))))
+
+gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py | venv
+	$(PYTHON) layout/draw.py --out build/gds $*
 
 # TESTS
 test: build

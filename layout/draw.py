@@ -151,6 +151,30 @@ class Block:
             for metal in (low, high):
                 self.rect(metal, pad_x0, pad_y0, pad_x1, pad_y1)
 
+    def tap(self, x0, y0, x1, y1, well=False):
+        """A substrate (or, with well, an n-well) tap strip up to met1; at least 0.41 um on each side."""
+        self.rect("tap", x0, y0, x1, y1)
+        self.rect("nsdm" if well else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        if well:
+            self.rect("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+        # licon row with 0.12 of tap around it
+        size, space = 0.17, 0.17
+        for horizontal in (x1 - x0 >= y1 - y0,):
+            length = (x1 - x0) if horizontal else (y1 - y0)
+            count = max(1, int((length - 0.24 + space) // (size + space)))
+            span = count * size + (count - 1) * space
+            start = ((x0 + x1) if horizontal else (y0 + y1)) / 2 - span / 2
+            centre = ((y0 + y1) if horizontal else (x0 + x1)) / 2
+            for i in range(count):
+                a = snap(start + i * (size + space))
+                b = snap(centre - size / 2)
+                if horizontal:
+                    self.rect("licon", a, b, a + size, b + size)
+                else:
+                    self.rect("licon", b, a, b + size, a + size)
+        self.rect("li", x0, y0, x1, y1)
+        self.via(x0, y0, x1, y1, "li", "met1")
+
     def label(self, text, layer, x, y):
         """A port label on metal; the metal under it must be drawn."""
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
