@@ -45,6 +45,7 @@ test: build
 signoff: build
 	signoff run $(CONFIG)
 	signoff run $(CROSSINGS)
+	signoff run signoff/quad_divider.toml
 
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)

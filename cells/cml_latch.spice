@@ -1,7 +1,9 @@
 * Tailless CML latch. The AC-coupled clock bias sets the current, because at
 * ss_cold and 1.62 V the sense pair leaves no room for a tail device.
 * scale sizes every device, and a scaled copy sets its own loads with
-* load_width and load_length. The defaults are the first divider's.
+* load_width and load_length. The defaults are the first divider's. Wire loads
+* belong to the enclosing divider: the first is drawn and extracted, and the
+* second carries estimated loads on its own nets.
 *
 * Speed of the first divider (scale 1, in quad_divider with its real loads):
 * each output node carries about 218 fF at tt (196 to 223 fF over corners),
@@ -11,7 +13,7 @@
 * 6.1 GHz, so the 4.6 to 5.1 GHz clock sits beside the sensitivity minimum
 * everywhere. The old 460 ohm and 0.75 mA ran at 3.2 to 4.7 GHz (6.4 to
 * 9.3 GHz at the input), and the window sat on the low skirt.
-.subckt cml_latch dp dn track hold qp qn vdd vss scale=1 load_width=3 load_length=5.5
+.subckt cml_latch dp dn track hold qp qn vdd vss scale=1 load_width=2.85 load_length=5.15
 
 * Devices are single-finger in the netlist with the junctions of a four-finger
 * layout. With nf the kit picks its bin by total width and then scales each
@@ -43,16 +45,12 @@ xlatch_n qp qn regen vss sky130_fd_pr__nfet_01v8 w={16*scale} l=0.15
 
 * LOADS
 * Poly loads hold the swing to the resistor spread, where a triode pfet would
-* move 2.3 times over the corners. 5.5 um long against 3 um before: the current
+* move 2.3 times over the corners. 5.15 um long against 3 um before: the current
 * fell to 0.78 times, so the swing holds (0.61 V at tt, 0.52 V at ff_1v62_hot
-* where it was 0.24 V) while R times C rises by 1.6.
+* where it was 0.24 V) while R times C rises by 1.6. 2.85 um wide because that
+* is a drawn width of the kit's high-resistance poly; 5.15 um gives the 731 ohm
+* of the 3 by 5.5 um load that was sized first (730 ohm at tt).
 xload_p vdd qp vss sky130_fd_pr__res_high_po w={load_width} l={load_length}   ; 731 ohm at tt (609 at res low and cold, 868 at ss_hot)
 xload_n vdd qn vss sky130_fd_pr__res_high_po w={load_width} l={load_length}   ; matched to load_p
-
-* WIRES
-xw_sense sense vss wire len=10
-xw_regen regen vss wire len=10
-xw_qp qp vss wire len=20
-xw_qn qn vss wire len=20
 
 .ends cml_latch

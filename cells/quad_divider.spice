@@ -21,15 +21,4 @@ xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=20   ; matched to bias
 xmaster qn qp clock_p clock_n ip in vdd vss cml_latch
 xslave ip in clock_n clock_p qp qn vdd vss cml_latch
 
-* WIRES
-xw_inp inp vss wire len=20
-xw_inn inn vss wire len=20
-xw_clock_p clock_p vss wire len=30
-xw_clock_n clock_n vss wire len=30
-xw_ip ip vss wire len=30
-xw_in in vss wire len=30
-xw_qp qp vss wire len=30
-xw_qn qn vss wire len=30
-xw_ib ib vss wire len=20
-
 .ends quad_divider
