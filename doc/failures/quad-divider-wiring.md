@@ -9,4 +9,4 @@ Fix:
 - The load and bias resistors lie along the rows, and the bias sits under the latches, so the column is about 115 um tall.
 - Tracks at a 0.9 um pitch with the source track between the two drains, and trunks at a 1.6 um pitch with complementary outputs never adjacent.
 
-Each output now carries about 30 fF. With 35 fF a side, which is what a buffer's input, the next divider's coupling and their wires present, the drawn divider divides at 4.6 and 5.1 GHz at tt, ff 1.62 V 105 C and ss 1.98 V -40 C (signoff/quad_divider.toml), and the divider bench divides with its real loads at tt. At 60 fF a side it still stops at 5.1 GHz at tt (ratio 2.66) and at ff, 1.62 V, 105 C (2.32), so the margin for heavier loads is small.
+Each output now carries 27 to 29 fF (clock nodes 21 fF, latch source nodes 19 to 22 fF). With 35 fF a side, which is what a buffer's input, the next divider's coupling and their wires present, the drawn divider divides at 4.6 and 5.1 GHz at tt, ff 1.62 V 105 C and ss 1.98 V -40 C (signoff/quad_divider.toml), and the divider bench divides with its real loads at tt. At 60 fF a side it still stops at 5.1 GHz at tt (ratio 2.66) and at ff, 1.62 V, 105 C (2.32), so the margin for heavier loads is small.
