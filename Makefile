@@ -6,7 +6,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: all build venv gmid gds test signoff bench-% record-gate-dc record-power-up record-crossings \
+.PHONY: all build venv gmid gds layout-plots test signoff bench-% record-gate-dc record-power-up record-crossings \
 	record-settling record-mismatch datasheet clean
 
 all: build
@@ -36,6 +36,11 @@ gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py | venv
 	$(PYTHON) layout/draw.py --out build/gds $*
+
+# Pictures of the drawn blocks for the datasheet; needs a Python with KLayout's module.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plots: gds
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) tools/plot_layout.py build/gds/$$cell.gds doc/plots/layout_$$cell.png --width 500 || exit 1; done
 
 # TESTS
 test: build
