@@ -27,13 +27,9 @@ xtail7 tail gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=11.6 as=13.92
 * The filter resistor is res_high_po because a MOS resistor on this 0.9 V node goes subthreshold at ss_cold.
 * 70 kohm against 2 pF and 3.5 pF of tail gate, 0.4 us
 xfilter ib gate vss sky130_fd_pr__res_high_po w=0.35 l=75
-xhold gate vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-
-* WIRES
-xw_tank_p tank_p vss wire len=20
-xw_tank_n tank_n vss wire len=20
-xw_tail tail vss wire len=40
-xw_gate gate vss wire len=60
-xw_ib ib vss wire len=20
+* 961 um2 of hold capacitor as two 16.02 by 30 um MIMs in parallel (961.2 um2), the kit's
+* generator drawing at most 30 um a side
+xhold0 gate vss sky130_fd_pr__cap_mim_m3_1 w=16.02 l=30
+xhold1 gate vss sky130_fd_pr__cap_mim_m3_1 w=16.02 l=30
 
 .ends vco_core
