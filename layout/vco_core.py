@@ -21,7 +21,7 @@ TOP = 16.0             # top edge
 COLUMN = 15.0
 ROW = 10.3
 ROWS = (-20.0, -20.0 - ROW, -20.0 - 2 * ROW)
-TAIL_PITCH = 1.29      # finger pitch at l = 1
+DIODE_FINGERS = 1
 GATE_STRAP = -23.5
 VSS_STRAP = 25.0
 
@@ -34,14 +34,14 @@ def draw(block, devices):
     unit = devices.get("nfet_01v8", "vco_pair_unit", w=10, l=0.15, nf=4, guard=0)
     ring = dict(guard=1, botc=0, viagb=100, viagt=100)
     tail = devices.get("nfet_01v8", "vco_tail", w=8, l=1, nf=10, **ring)
-    diode = devices.get("nfet_01v8", "vco_diode", w=8, l=1, nf=1, **ring)
+    diode = devices.get("nfet_01v8", "vco_diode", w=8, l=1, nf=DIODE_FINGERS, **ring)
     mim = devices.get("cap_mim_m3_1", "vco_hold", w=16.02, l=30)
     resistor = devices.get("res_high_po_0p35", "vco_filter", l=26.3, nx=3, snake=1,
                            viagb=100, viagt=100)
 
     draw_pair(block, unit)
-    draw_mirror(block, tail, diode)
-    draw_filter(block, mim, resistor)
+    ib_x = draw_mirror(block, tail, diode)
+    draw_filter(block, mim, resistor, ib_x)
 
 
 def bar(block, layer, x, y0, y1, half=STRAP):
@@ -131,28 +131,44 @@ def draw_pair(block, unit):
     block.label("tail", "met3", SPINE, 0.0)
 
 
+def terminals(cell):
+    """S/D strip centres, gate pads and the ring's half width of a generated l = 1 device."""
+    metal = shapes(cell, "met1")
+    (left, _), (right, _) = shapes(cell, "diff")[0]
+    strips = [(a[0] + b[0]) / 2 for a, b in metal if b[1] - a[1] > 1.0 and b[0] - a[0] < 0.3
+              and left - 0.1 < a[0] and b[0] < right + 0.1]
+    pads = [(a[0], b[0]) for a, b in metal if a[1] > 3.9 and b[1] < 4.4 and b[0] - a[0] < 1.0]
+    return sorted(strips), sorted(pads), max(b[0] for a, b in metal)
+
+
 def draw_mirror(block, tail, diode):
-    strips = [-5 * TAIL_PITCH + i * TAIL_PITCH for i in range(11)]
-    sources, drains = strips[0::2], strips[1::2]
-    fingers = [(a + b) / 2 for a, b in zip(strips, strips[1:])]
     columns = (-COLUMN, 0.0, COLUMN)
+    half = {}
 
     for cy in ROWS:
         for cx in columns:
             centre = cy == ROWS[1] and cx == 0.0
-            block.place(diode if centre else tail, cx, cy)
-            if centre:
-                # diode: gate to drain at the top, source to the ring
-                block.rect("met1", cx + 0.3, cy + 3.545, cx + 0.76, cy + 4.235)
-                block.rect("met1", cx - 0.76, cy - 4.6, cx - 0.53, cy - 4.1)
-                block.via(cx + 0.57, cy - 1.575, cx + 0.72, cy - 1.425, "met1", "met3")
-                continue
+            cell = diode if centre else tail
+            block.place(cell, cx, cy)
+            strips, pads, half[cy, cx] = terminals(cell)
+            sources, drains = strips[0::2], strips[1::2]
 
             # sources down to the ring, gate pads joined
             for s in sources:
                 block.rect("met1", cx + s - 0.115, cy - 4.6, cx + s + 0.115, cy - 4.1)
-            block.rect("met1", cx + fingers[0] - 0.48, cy + 4.005, cx + fingers[-1] + 0.48, cy + 4.235)
-            for f in fingers[0::2]:
+            edges = [x for pad in pads for x in pad]
+            if centre:
+                # diode: every drain up into the gate row, ib taken from the middle drain
+                edges += [d + 0.115 for d in drains] + [d - 0.115 for d in drains]
+                for d in drains:
+                    block.rect("met1", cx + d - 0.115, cy + 3.545, cx + d + 0.115, cy + 4.235)
+                ib_x = cx + drains[len(drains) // 2]
+                block.via(ib_x - 0.075, cy - 1.575, ib_x + 0.075, cy - 1.425, "met1", "met3")
+            block.rect("met1", cx + min(edges), cy + 4.005, cx + max(edges), cy + 4.235)
+            if centre:
+                continue
+            for x0, x1 in pads[0::2]:
+                f = (x0 + x1) / 2
                 block.via(cx + f - 0.075, cy + 4.09, cx + f + 0.075, cy + 4.24, "met1", "met2")
 
             # buses: vss on the sources, tail on the drains
@@ -173,16 +189,16 @@ def draw_mirror(block, tail, diode):
 
         # rings joined along the row
         for left, right in zip(columns, columns[1:]):
-            x0 = left + (1.33 if cy == ROWS[1] and left == 0.0 else 7.135) - 0.2
-            x1 = right - (1.33 if cy == ROWS[1] and right == 0.0 else 7.135) + 0.2
+            x0 = left + half[cy, left] - 0.2
+            x1 = right - half[cy, right] + 0.2
             block.rect("met1", x0, cy - 4.745, x1, cy - 4.515)
             block.rect("met1", x0, cy + 4.515, x1, cy + 4.745)
 
     # rings joined between rows
     for upper, lower in zip(ROWS, ROWS[1:]):
         for cx in columns:
-            half = 1.2 if cx == 0.0 else 7.0
-            block.rect("met1", cx - half, lower + 4.6, cx + half, upper - 4.6)
+            width = min(half[upper, cx], half[lower, cx]) - 0.135
+            block.rect("met1", cx - width, lower + 4.6, cx + width, upper - 4.6)
 
     # spines and straps
     bottom = ROWS[-1] - 5.0
@@ -194,11 +210,12 @@ def draw_mirror(block, tail, diode):
     block.label("gate", "met3", GATE_STRAP, ROWS[1])
 
     # ib from the diode's drain down to the filter
-    bar(block, "met3", 0.645, MIM_Y + 11.0, ROWS[1] - 1.3)
-    block.label("ib", "met3", 0.645, ROWS[2])
+    bar(block, "met3", ib_x, MIM_Y + 11.0, ROWS[1] - 1.3)
+    block.label("ib", "met3", ib_x, ROWS[2])
+    return ib_x
 
 
-def draw_filter(block, mim, resistor):
+def draw_filter(block, mim, resistor, ib_x):
     # Two 16.02 by 30 um MIMs in parallel for the 31 by 31 um hold capacitor, the generator's
     # limit being 30 um a side; the bottom-plate strips face outwards.
     block.place(mim, -MIM_X, MIM_Y, rotation=180, mirror_x=True)
@@ -233,7 +250,7 @@ def draw_filter(block, mim, resistor):
         block.via(x0, y0, x1, y1, "li", "met1")
         if y0 > MIM_Y:
             block.via(x0, y0, x1, y1, "met1", "met3")
-            block.rect("met3", 0.345, y0, 0.945, MIM_Y + 11.0)
+            block.rect("met3", min(x0, ib_x - STRAP), y0, max(x1, ib_x + STRAP), MIM_Y + 11.0)
         else:
             block.via(x0, y0, x1, y1, "met1", "met4")
             block.rect("met4", -(MIM_X - 7.0), y0 - 0.2, x1 + 0.1, y1)
