@@ -2,6 +2,7 @@
 
 * CROSS-COUPLED PAIR
 * 2.0 mA each at gm/ID near 7.5, gm - gds near 16 mS at ss_hot against 6.8 mS of tank loss
+* Each is drawn as two units of four 10 um fingers in a cross quad; lvs merges the units.
 xpair_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
