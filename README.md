@@ -67,6 +67,26 @@ with res and cap low (1.19 and 1.59), and at ff 1.98 V 105 C (1.04). The reach f
 `signoff run signoff/crossings.toml` with them ended SIGNOFF OPEN. The 300-sample mismatch record
 (`make record-mismatch`) has not been run on this circuit.
 
+### Drawn core
+
+vco_core is drawn by `layout/vco_core.py` and passes `signoff run signoff/vco_core.toml` (drc in the
+kit's KLayout deck and Magic, lvs in netgen, extraction, and the core's own start-up row). The benches
+of `signoff/lo.toml` and `signoff/crossings.toml` simulate its capacitance-only extraction in place of
+the schematic and its wire loads. The extraction puts 31.3 fF of wiring on tank_p and 31.2 fF on
+tank_n, 20.8 fF of each to the tail. Single `signoff sim` runs on the extracted core, not a clean-clone
+sign-off run, gave these figures against the schematic ones above.
+
+| Row | Corner | Schematic | Extracted core |
+|---|---|---|---|
+| startup_margin | ss_hot | 2.42 | 2.37 |
+| device_stress (V) | tt, ff_cold | 1.80, 1.98 | 1.80, 1.98 |
+| varactor_reach (MHz) | ss_hot | 12.35 | 12.28 |
+| band_2g400, band_2g4835 (MHz) | tt | 64.7, 74.9 | 72.4, 77.9 |
+| iq_error (deg) | tt, ss_hot, ff_cold | 0.023, -0.047, 0.043 | 0.203, 0.056, 0.181 |
+
+The I/Q error moved with later divider commits, not with the drawing: the schematic core with its wire
+loads gives 0.214 deg at tt on the same commit.
+
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
 
@@ -76,7 +96,7 @@ The project needs the `signoff` command that is installed on the machine (`signo
 every bench of `signoff/lo.toml` at the corners of the locked limits (`signoff/lo.limits.toml`,
 tt, ss_hot, ss_cold and ff_cold), with a 30-sample fixed-seed mismatch run of the quadrature bench,
 and holds each figure to its limit. `signoff/crossings.toml` runs the short benches at the
-crossings of the specification's ranges that no CI corner reproduces, and `.ci/run` runs both. Only a last line of SIGNOFF PASS is signed off. While rows stand
+crossings of the specification's ranges that no CI corner reproduces. `signoff/vco_core.toml` checks the drawn core on its own, and `.ci/run` runs all three. Only a last line of SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending`, the run ends with SIGNOFF OPEN.
 
 ## Set-up and use
