@@ -72,7 +72,7 @@ with res and cap low (1.19 and 1.59), and at ff 1.98 V 105 C (1.04). The reach f
 vco_core is drawn by `layout/vco_core.py` and passes `signoff run signoff/vco_core.toml` (drc in the
 kit's KLayout deck and Magic, lvs in netgen, extraction, and the core's own start-up row). The benches
 of `signoff/lo.toml` and `signoff/crossings.toml` simulate its capacitance-only extraction in place of
-the schematic and its wire loads. The extraction puts 31.3 fF of wiring on tank_p and 31.2 fF on
+the schematic and its wire loads. The extraction puts 31.3 fF of wiring on tank_p and 31.1 fF on
 tank_n, 20.8 fF of each to the tail. Single `signoff sim` runs on the extracted core, not a clean-clone
 sign-off run, gave these figures against the schematic ones above.
 
@@ -80,7 +80,7 @@ sign-off run, gave these figures against the schematic ones above.
 |---|---|---|---|
 | startup_margin | ss_hot | 2.42 | 2.37 |
 | device_stress (V) | tt, ff_cold | 1.80, 1.98 | 1.80, 1.98 |
-| varactor_reach (MHz) | ss_hot | 12.35 | 12.28 |
+| varactor_reach (MHz) | ss_hot | 12.35 | 12.27 |
 | band_2g400, band_2g4835 (MHz) | tt | 64.7, 74.9 | 72.4, 77.9 |
 | iq_error (deg) | tt, ss_hot, ff_cold | 0.023, -0.047, 0.043 | 0.203, 0.056, 0.181 |
 
