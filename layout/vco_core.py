@@ -6,6 +6,7 @@ from draw import shapes
 # Four units of four 10 um fingers, A (gate tank_n, drain tank_p) and B (gate tank_p, drain tank_n)
 # in a cross quad: A top left and bottom right, B top right and bottom left. The right column is the
 # mirror image of the left one with the nets exchanged, so tank_p and tank_n get the same wiring.
+# Only the rails that join each net's two straps differ: tank_n's runs above the pair, tank_p's below.
 UNIT_X = 3.0           # column centre
 UNIT_Y = 6.2           # row centre
 UNIT_PITCH = 0.48      # finger pitch at l = 0.15
@@ -115,10 +116,6 @@ def draw_pair(block, unit):
     block.label("tank_p", "met4", -OUTER, TOP - 0.4)
     block.label("tank_n", "met4", OUTER, TOP - 0.4)
 
-    # vdd: nothing in the core draws from it, the strip only carries the port
-    block.rect("met4", -2.5, TOP - 0.8, 2.5, TOP)
-    block.label("vdd", "met4", 0, TOP - 0.4)
-
     # tap ring, tied to the tail array's rings
     edge_x, edge_y = 6.6, UNIT_Y + 6.4
     block.tap(-edge_x, edge_y - 0.5, edge_x, edge_y)
@@ -128,6 +125,7 @@ def draw_pair(block, unit):
     for x in (-3.0, 3.0):
         block.rect("met1", x - 0.25, ROWS[0] + 4.6, x + 0.25, -edge_y + 0.25)
 
+    # The stress bench probes tail and gate by name, so the extraction must keep them.
     block.label("tail", "met3", SPINE, 0.0)
 
 
@@ -238,6 +236,10 @@ def draw_filter(block, mim, resistor, ib_x):
         block.rect("met4", x0, rail - 0.4, x1, MIM_Y - 14.0)
         block.via(side * VSS_STRAP - STRAP, rail - 0.8, side * VSS_STRAP + STRAP, rail, "met3", "met4")
     block.label("vss", "met4", 0.0, rail - 0.4)
+
+    # vdd: nothing in the core draws from it, the strip only carries the port, away from the tank
+    block.rect("met4", -2.5, rail - 2.0, 2.5, rail - 1.2)
+    block.label("vdd", "met4", 0.0, rail - 1.6)
 
     # filter resistor between the MIMs, ib at the top and gate at the bottom
     block.place(resistor, 0.0, MIM_Y)
