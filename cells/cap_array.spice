@@ -35,12 +35,15 @@ xmid_bottom mid vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xdown_p plate_p on low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdown_n plate_n on low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRES
-xw_plate_p plate_p vss wire len=5
-xw_plate_n plate_n vss wire len=5
-xw_mid mid vss wire len=10
-
 .ends cap_array_unit
+
+* Dummy unit at each end of the row: the plates and the switch of a unit, every terminal at vss, so
+* the end units see the same neighbours as the others and the tank sees no added capacitance.
+.subckt cap_array_dummy vss
+xplate_p vss vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xplate_n vss vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xswitch vss vss vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends cap_array_dummy
 
 .subckt cap_array tank_p tank_n b0 b1 b2 b3 vdd vss
 
@@ -92,7 +95,9 @@ xlow_bottom low vss vss sky130_fd_pr__res_high_po w=0.35 l=1.3
 xlow_hold low vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * UNITS
-* 1, 2, 4 and 8 units
+* 1, 2, 4 and 8 units, drawn in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 between the dummies
+xdummy_left vss cap_array_dummy
+xdummy_right vss cap_array_dummy
 xunit0_0 tank_p tank_n on0 off0 low vdd vss cap_array_unit
 xunit1_0 tank_p tank_n on1 off1 low vdd vss cap_array_unit
 xunit1_1 tank_p tank_n on1 off1 low vdd vss cap_array_unit
@@ -108,19 +113,6 @@ xunit3_4 tank_p tank_n on3 off3 low vdd vss cap_array_unit
 xunit3_5 tank_p tank_n on3 off3 low vdd vss cap_array_unit
 xunit3_6 tank_p tank_n on3 off3 low vdd vss cap_array_unit
 xunit3_7 tank_p tank_n on3 off3 low vdd vss cap_array_unit
-
-* WIRES
-xw_tank_p tank_p vss wire len=100
-xw_tank_n tank_n vss wire len=100
-xw_on0 on0 vss wire len=20
-xw_off0 off0 vss wire len=20
-xw_on1 on1 vss wire len=40
-xw_off1 off1 vss wire len=40
-xw_on2 on2 vss wire len=80
-xw_off2 off2 vss wire len=80
-xw_on3 on3 vss wire len=160
-xw_off3 off3 vss wire len=160
-xw_low low vss wire len=160
 
 * BAND OFFSET
 * 43 fF, code 0 at 5.35 GHz at tt and 0.9 V
