@@ -175,7 +175,8 @@ def bias(block, devices, x):
         yield sign, mid_right
 
 
-def unit(block, devices, x, bit, dummy=False):
+def unit(block, devices, x, bit, name=None):
+    dummy = name is None
     switch_core(block, devices, x, bit, dummy)
     plates(block, devices, x, dummy)
 
@@ -188,7 +189,11 @@ def unit(block, devices, x, bit, dummy=False):
     if dummy:
         return
 
+    # The plates are named after their schematic unit so that lvs pairs units of one bit in
+    # row order and the benches can probe them.
     vline(block, "met1", x + MID_X, -(RES_Y + 2.0), RES_Y + 2.0)
+    block.label(f"{name}/plate_p", "met3", x, RES_Y - 1.0)
+    block.label(f"{name}/plate_n", "met3", x, -(RES_Y - 1.0))
     for sign, end in bias(block, devices, x):
         name = f"off{bit}" if sign > 0 else "vss"
         y0, y1 = line(name, sign > 0)
@@ -354,10 +359,15 @@ def low_slice(block, devices, x):
 
 # BLOCK
 def draw(block, devices):
+    count = [0, 0, 0, 0]
     for position in range(len(ORDER) + 2):
         x = position * PITCH
-        dummy = position in (0, len(ORDER) + 1)
-        unit(block, devices, x, None if dummy else ORDER[position - 1], dummy)
+        if position in (0, len(ORDER) + 1):
+            unit(block, devices, x, None)
+            continue
+        bit = ORDER[position - 1]
+        unit(block, devices, x, bit, f"xunit{bit}_{count[bit]}")
+        count[bit] += 1
 
     fixed_x = (len(ORDER) + 2) * PITCH
     fixed_slice(block, devices, fixed_x)
