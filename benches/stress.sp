@@ -25,6 +25,8 @@ set resultplot = $curplot
 * and source on vtune) and 4 the divider's input devices (the clock bias replica and the clocked pair
 * of each latch, whose gates the tank drives).
 * Every nfet's body is vss and every pfet's vdd. Units of a bit are alike but each is listed.
+* The array is simulated from its extraction, which is flat, so a unit's plates are xunit3_0_plate_p
+* and not xunit3_0.plate_p.
 set dev = ( core.pair_p 0 tank_p tank_n xtank.xcore.tail )
 set dev = ( $dev core.pair_n 0 tank_n tank_p xtank.xcore.tail )
 set dev = ( $dev core.tail 0 xtank.xcore.tail xtank.xcore.gate vss )
@@ -45,51 +47,51 @@ set dev = ( $dev array.inv3_n 1 xtank.xarray.off3 xtank.b3 vss )
 set dev = ( $dev array.inv3_p 1 xtank.xarray.off3 xtank.b3 vdd )
 set dev = ( $dev array.buf3_n 1 xtank.xarray.drive3 xtank.xarray.off3 vss )
 set dev = ( $dev array.buf3_p 1 xtank.xarray.drive3 xtank.xarray.off3 vdd )
-set dev = ( $dev unit0_0.switch 2 xtank.xarray.xunit0_0.plate_p xtank.xarray.on0 xtank.xarray.xunit0_0.plate_n )
-set dev = ( $dev unit0_0.down_p 2 xtank.xarray.xunit0_0.plate_p xtank.xarray.on0 xtank.xarray.low )
-set dev = ( $dev unit0_0.down_n 2 xtank.xarray.xunit0_0.plate_n xtank.xarray.on0 xtank.xarray.low )
-set dev = ( $dev unit1_0.switch 2 xtank.xarray.xunit1_0.plate_p xtank.xarray.on1 xtank.xarray.xunit1_0.plate_n )
-set dev = ( $dev unit1_0.down_p 2 xtank.xarray.xunit1_0.plate_p xtank.xarray.on1 xtank.xarray.low )
-set dev = ( $dev unit1_0.down_n 2 xtank.xarray.xunit1_0.plate_n xtank.xarray.on1 xtank.xarray.low )
-set dev = ( $dev unit1_1.switch 2 xtank.xarray.xunit1_1.plate_p xtank.xarray.on1 xtank.xarray.xunit1_1.plate_n )
-set dev = ( $dev unit1_1.down_p 2 xtank.xarray.xunit1_1.plate_p xtank.xarray.on1 xtank.xarray.low )
-set dev = ( $dev unit1_1.down_n 2 xtank.xarray.xunit1_1.plate_n xtank.xarray.on1 xtank.xarray.low )
-set dev = ( $dev unit2_0.switch 2 xtank.xarray.xunit2_0.plate_p xtank.xarray.on2 xtank.xarray.xunit2_0.plate_n )
-set dev = ( $dev unit2_0.down_p 2 xtank.xarray.xunit2_0.plate_p xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit2_0.down_n 2 xtank.xarray.xunit2_0.plate_n xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit2_1.switch 2 xtank.xarray.xunit2_1.plate_p xtank.xarray.on2 xtank.xarray.xunit2_1.plate_n )
-set dev = ( $dev unit2_1.down_p 2 xtank.xarray.xunit2_1.plate_p xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit2_1.down_n 2 xtank.xarray.xunit2_1.plate_n xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit2_2.switch 2 xtank.xarray.xunit2_2.plate_p xtank.xarray.on2 xtank.xarray.xunit2_2.plate_n )
-set dev = ( $dev unit2_2.down_p 2 xtank.xarray.xunit2_2.plate_p xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit2_2.down_n 2 xtank.xarray.xunit2_2.plate_n xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit2_3.switch 2 xtank.xarray.xunit2_3.plate_p xtank.xarray.on2 xtank.xarray.xunit2_3.plate_n )
-set dev = ( $dev unit2_3.down_p 2 xtank.xarray.xunit2_3.plate_p xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit2_3.down_n 2 xtank.xarray.xunit2_3.plate_n xtank.xarray.on2 xtank.xarray.low )
-set dev = ( $dev unit3_0.switch 2 xtank.xarray.xunit3_0.plate_p xtank.xarray.on3 xtank.xarray.xunit3_0.plate_n )
-set dev = ( $dev unit3_0.down_p 2 xtank.xarray.xunit3_0.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_0.down_n 2 xtank.xarray.xunit3_0.plate_n xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_1.switch 2 xtank.xarray.xunit3_1.plate_p xtank.xarray.on3 xtank.xarray.xunit3_1.plate_n )
-set dev = ( $dev unit3_1.down_p 2 xtank.xarray.xunit3_1.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_1.down_n 2 xtank.xarray.xunit3_1.plate_n xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_2.switch 2 xtank.xarray.xunit3_2.plate_p xtank.xarray.on3 xtank.xarray.xunit3_2.plate_n )
-set dev = ( $dev unit3_2.down_p 2 xtank.xarray.xunit3_2.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_2.down_n 2 xtank.xarray.xunit3_2.plate_n xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_3.switch 2 xtank.xarray.xunit3_3.plate_p xtank.xarray.on3 xtank.xarray.xunit3_3.plate_n )
-set dev = ( $dev unit3_3.down_p 2 xtank.xarray.xunit3_3.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_3.down_n 2 xtank.xarray.xunit3_3.plate_n xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_4.switch 2 xtank.xarray.xunit3_4.plate_p xtank.xarray.on3 xtank.xarray.xunit3_4.plate_n )
-set dev = ( $dev unit3_4.down_p 2 xtank.xarray.xunit3_4.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_4.down_n 2 xtank.xarray.xunit3_4.plate_n xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_5.switch 2 xtank.xarray.xunit3_5.plate_p xtank.xarray.on3 xtank.xarray.xunit3_5.plate_n )
-set dev = ( $dev unit3_5.down_p 2 xtank.xarray.xunit3_5.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_5.down_n 2 xtank.xarray.xunit3_5.plate_n xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_6.switch 2 xtank.xarray.xunit3_6.plate_p xtank.xarray.on3 xtank.xarray.xunit3_6.plate_n )
-set dev = ( $dev unit3_6.down_p 2 xtank.xarray.xunit3_6.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_6.down_n 2 xtank.xarray.xunit3_6.plate_n xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_7.switch 2 xtank.xarray.xunit3_7.plate_p xtank.xarray.on3 xtank.xarray.xunit3_7.plate_n )
-set dev = ( $dev unit3_7.down_p 2 xtank.xarray.xunit3_7.plate_p xtank.xarray.on3 xtank.xarray.low )
-set dev = ( $dev unit3_7.down_n 2 xtank.xarray.xunit3_7.plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit0_0.switch 2 xtank.xarray.xunit0_0_plate_p xtank.xarray.on0 xtank.xarray.xunit0_0_plate_n )
+set dev = ( $dev unit0_0.down_p 2 xtank.xarray.xunit0_0_plate_p xtank.xarray.on0 xtank.xarray.low )
+set dev = ( $dev unit0_0.down_n 2 xtank.xarray.xunit0_0_plate_n xtank.xarray.on0 xtank.xarray.low )
+set dev = ( $dev unit1_0.switch 2 xtank.xarray.xunit1_0_plate_p xtank.xarray.on1 xtank.xarray.xunit1_0_plate_n )
+set dev = ( $dev unit1_0.down_p 2 xtank.xarray.xunit1_0_plate_p xtank.xarray.on1 xtank.xarray.low )
+set dev = ( $dev unit1_0.down_n 2 xtank.xarray.xunit1_0_plate_n xtank.xarray.on1 xtank.xarray.low )
+set dev = ( $dev unit1_1.switch 2 xtank.xarray.xunit1_1_plate_p xtank.xarray.on1 xtank.xarray.xunit1_1_plate_n )
+set dev = ( $dev unit1_1.down_p 2 xtank.xarray.xunit1_1_plate_p xtank.xarray.on1 xtank.xarray.low )
+set dev = ( $dev unit1_1.down_n 2 xtank.xarray.xunit1_1_plate_n xtank.xarray.on1 xtank.xarray.low )
+set dev = ( $dev unit2_0.switch 2 xtank.xarray.xunit2_0_plate_p xtank.xarray.on2 xtank.xarray.xunit2_0_plate_n )
+set dev = ( $dev unit2_0.down_p 2 xtank.xarray.xunit2_0_plate_p xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit2_0.down_n 2 xtank.xarray.xunit2_0_plate_n xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit2_1.switch 2 xtank.xarray.xunit2_1_plate_p xtank.xarray.on2 xtank.xarray.xunit2_1_plate_n )
+set dev = ( $dev unit2_1.down_p 2 xtank.xarray.xunit2_1_plate_p xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit2_1.down_n 2 xtank.xarray.xunit2_1_plate_n xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit2_2.switch 2 xtank.xarray.xunit2_2_plate_p xtank.xarray.on2 xtank.xarray.xunit2_2_plate_n )
+set dev = ( $dev unit2_2.down_p 2 xtank.xarray.xunit2_2_plate_p xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit2_2.down_n 2 xtank.xarray.xunit2_2_plate_n xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit2_3.switch 2 xtank.xarray.xunit2_3_plate_p xtank.xarray.on2 xtank.xarray.xunit2_3_plate_n )
+set dev = ( $dev unit2_3.down_p 2 xtank.xarray.xunit2_3_plate_p xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit2_3.down_n 2 xtank.xarray.xunit2_3_plate_n xtank.xarray.on2 xtank.xarray.low )
+set dev = ( $dev unit3_0.switch 2 xtank.xarray.xunit3_0_plate_p xtank.xarray.on3 xtank.xarray.xunit3_0_plate_n )
+set dev = ( $dev unit3_0.down_p 2 xtank.xarray.xunit3_0_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_0.down_n 2 xtank.xarray.xunit3_0_plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_1.switch 2 xtank.xarray.xunit3_1_plate_p xtank.xarray.on3 xtank.xarray.xunit3_1_plate_n )
+set dev = ( $dev unit3_1.down_p 2 xtank.xarray.xunit3_1_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_1.down_n 2 xtank.xarray.xunit3_1_plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_2.switch 2 xtank.xarray.xunit3_2_plate_p xtank.xarray.on3 xtank.xarray.xunit3_2_plate_n )
+set dev = ( $dev unit3_2.down_p 2 xtank.xarray.xunit3_2_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_2.down_n 2 xtank.xarray.xunit3_2_plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_3.switch 2 xtank.xarray.xunit3_3_plate_p xtank.xarray.on3 xtank.xarray.xunit3_3_plate_n )
+set dev = ( $dev unit3_3.down_p 2 xtank.xarray.xunit3_3_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_3.down_n 2 xtank.xarray.xunit3_3_plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_4.switch 2 xtank.xarray.xunit3_4_plate_p xtank.xarray.on3 xtank.xarray.xunit3_4_plate_n )
+set dev = ( $dev unit3_4.down_p 2 xtank.xarray.xunit3_4_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_4.down_n 2 xtank.xarray.xunit3_4_plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_5.switch 2 xtank.xarray.xunit3_5_plate_p xtank.xarray.on3 xtank.xarray.xunit3_5_plate_n )
+set dev = ( $dev unit3_5.down_p 2 xtank.xarray.xunit3_5_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_5.down_n 2 xtank.xarray.xunit3_5_plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_6.switch 2 xtank.xarray.xunit3_6_plate_p xtank.xarray.on3 xtank.xarray.xunit3_6_plate_n )
+set dev = ( $dev unit3_6.down_p 2 xtank.xarray.xunit3_6_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_6.down_n 2 xtank.xarray.xunit3_6_plate_n xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_7.switch 2 xtank.xarray.xunit3_7_plate_p xtank.xarray.on3 xtank.xarray.xunit3_7_plate_n )
+set dev = ( $dev unit3_7.down_p 2 xtank.xarray.xunit3_7_plate_p xtank.xarray.on3 xtank.xarray.low )
+set dev = ( $dev unit3_7.down_n 2 xtank.xarray.xunit3_7_plate_n xtank.xarray.on3 xtank.xarray.low )
 set dev = ( $dev varactor.var_p 3 xtank.vtune xtank.xvaractor.gate_p xtank.vtune )
 set dev = ( $dev varactor.var_n 3 xtank.vtune xtank.xvaractor.gate_n xtank.vtune )
 set dev = ( $dev qdiv.replica 4 xtank.ib_qdiv xtank.ib_qdiv vss )
@@ -187,8 +189,8 @@ while p < 4
   * LEVELS
   * for the record: the off or on plates of the largest bit, the array's low level and the
   * varactor's gate against its body (vdd), which the gate oxide also sees in depletion
-  let plate_low = vecmin(v(xtank.xarray.xunit3_0.plate_p))
-  let plate_high = vecmax(v(xtank.xarray.xunit3_0.plate_p))
+  let plate_low = vecmin(v(xtank.xarray.xunit3_0_plate_p))
+  let plate_high = vecmax(v(xtank.xarray.xunit3_0_plate_p))
   let low_level = mean(v(xtank.xarray.low))
   let varactor_body = max(vecmax(abs(v(vdd) - v(xtank.xvaractor.gate_p))), vecmax(abs(v(vdd) - v(xtank.xvaractor.gate_n))))
   echo "stress: code $&c, $&vt_point V: plates of bit 3 from $&plate_low to $&plate_high V, low level $&low_level V, varactor gate to body $&varactor_body V"
