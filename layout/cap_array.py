@@ -8,8 +8,9 @@ ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]  # common centroid about t
 MIM_X = 0.73  # centres the 4.15 um capm on the unit
 MIM_Y = 4.3
 BUS = (7.2, 9.2)  # tank buses on met4, tank_p above and tank_n mirrored below
-TOP_LINES = ["off0", "off1", "off2", "off3", "vss"]
-BOTTOM_LINES = ["on0", "on1", "on2", "on3", "low", "vss"]
+# The vss line runs next to each tank bus, so that no bit line couples to the tank.
+TOP_LINES = ["vss", "off0", "off1", "off2", "off3"]
+BOTTOM_LINES = ["vss", "on0", "on1", "on2", "on3", "low"]
 LINE_START, LINE_PITCH, LINE_WIDTH = 9.8, 0.6, 0.3
 RES_Y = 14.4  # resistor contacts face the line bundles from here outwards
 MID_RUN = (13.7, 14.0)
@@ -20,8 +21,8 @@ MID_X, VSS_X, LOW_X, ON_X = -5.2, -4.3, -3.4, 2.0
 TRACK = 0.15
 
 # PERIPHERY
-SLICE = 22.0
-INVERTER_X, BUFFER_X, ISO_X = -6.5, -3.0, 3.5
+SLICE = 42.0
+INVERTER_X, BUFFER_X, ISO_X, DRIVE_HOLD_X = -6.5, -3.0, 3.5, 15.0
 VDD_LINE = (8.8, 9.2)
 PFET_WIDTH = [1, 2, 4, 8]
 
@@ -74,8 +75,10 @@ def contact(block, box, upper):
 
 
 # UNIT
+# Magic extracts a snake of nx segments as shorter than nx times l, so the segment lengths below
+# are set to give the schematic's 100, 200, 50 and 47 um in the extraction.
 def switch_core(block, devices, x, bit, dummy):
-    """Switch, pull-downs, plate straps and risers of one unit at x; returns nothing."""
+    """Switch, pull-downs, plate straps and risers of one unit at x."""
     switch = devices.get("nfet_01v8", "array_switch", w=3, l=0.15, nf=4, guard=0, topc=1, botc=1)
     block.place(switch, x, 0)
     strips = sorted((b for b in placed(switch, "met1", x, 0) if b[3] - b[1] > 2), key=lambda b: b[0])
@@ -214,7 +217,6 @@ def hold(block, cell, x, sign, node_x, node_y):
     """A hold MIM from a node to vss beyond the bundle on one side.
 
     The node arrives on met3 at (node_x, node_y) just past the bundle; the bottom plate drops onto vss."""
-    capm = shapes(cell, "capm")[0]
     met3 = shapes(cell, "met3")[0]
     centre = sign * (RES_Y + 2.6 + met3[1][1])
     top, bottom, capm = mim(block, cell, x, centre, mirror=sign < 0)
@@ -295,10 +297,16 @@ def bit_slice(block, devices, x, bit):
     first, second = resistor(block, iso, x + ISO_X, iso_offset)
     contact(block, first, "met2")
     block.rect("met2", drive_x - 0.16, first[1], drive_x + 0.16, p[1][3])
-    block.rect("met2", drive_x - 0.16, first[1], first[2], first[1] + 0.5)
-    block.via(drive_x - 0.2, first[1], drive_x + 0.2, first[1] + 0.5, "met2", "met3")
-    vline(block, "met3", drive_x, first[1], -(RES_Y + 1.0), 0.2)
-    hold(block, hold_cell, x + 1.0, -1, drive_x, -(RES_Y + 0.4))
+    block.rect("met2", drive_x - 0.16, first[1], x + ISO_X + 0.1, first[1] + 0.6)
+
+    # The drive hold sits beside the buffers, so the drive node crosses no on line, whose ripple
+    # it would pick up.
+    top, bottom, capm = mim(block, hold_cell, x + DRIVE_HOLD_X, 0)
+    block.via(x + ISO_X - 0.5, first[1], x + ISO_X + 0.1, first[1] + 0.6, "met2", "met4")
+    block.rect("met4", x + ISO_X - 0.5, first[1], top[0] + 0.5, first[1] + 0.6)
+    y0, y1 = line("vss", False)
+    block.rect("met3", capm[2] + 0.3, y0, bottom[2], bottom[1])
+    block.via(capm[2] + 0.3, y0, bottom[2], y1, "met2", "met3")
 
     # gate line down to the bit's on line
     contact(block, second, "met1")
@@ -343,7 +351,7 @@ def low_slice(block, devices, x):
     block.via(second[0], low[0], second[2], low[1], "met1", "met2")
 
     # lower leg in the middle, low above and vss below
-    ends = resistor(block, bottom_cell, x + 0.5, 0)
+    block.place(bottom_cell, x + 0.5, 0)
     ends = sorted(placed(bottom_cell, "met1", x + 0.5, 0), key=lambda b: b[1])
     block.rect("met1", ends[1][0], ends[1][1], second[2], ends[1][3])
     down_to(block, ends[0], "vss", False)
@@ -373,12 +381,29 @@ def draw(block, devices):
     fixed_slice(block, devices, fixed_x)
     for bit in range(4):
         bit_slice(block, devices, fixed_x + SLICE * (bit + 1) + 4.0, bit)
-    low_x = fixed_x + SLICE * 5 + 4.0
+    low_x = fixed_x + SLICE * 4 + 36.0
     low_slice(block, devices, low_x)
 
     # buses and lines along the row
     left = -PITCH / 2
     right = low_x + 6.0
+
+    # A met3 shield on vss covers the bit lines along the buses, with a gap at each plate riser. With
+    # off0 next to the bus, 2.5 fF from tank_p took a bit buffer to 1.9825 V at ff_cold; the vss line
+    # alone between them still left 0.6 fF.
+    risers = [position * PITCH for position in range(1, len(ORDER) + 1)]
+    edges = [left] + [edge for riser in risers for edge in (riser - 0.85, riser + 0.85)] + [fixed_x + PITCH / 2]
+    for sign in (1, -1):
+        names = TOP_LINES if sign > 0 else BOTTOM_LINES
+        outer = line(names[-1], sign > 0)
+        y0, y1 = sorted((sign * (LINE_START + LINE_PITCH - 0.2), outer[1] + 0.3 if sign > 0 else outer[0] - 0.3))
+        vss = line("vss", sign > 0)
+        for start, end in zip(edges[0::2], edges[1::2]):
+            block.rect("met3", start, y0, end, y1)
+            middle = (start + end) / 2
+            block.via(middle - 0.3, vss[0], middle + 0.3, vss[1], "met2", "met3")
+            near = y0 if sign > 0 else y1
+            block.rect("met3", middle - 0.3, min(vss[0], near), middle + 0.3, max(vss[1], near))
     for sign, name in ((1, "tank_p"), (-1, "tank_n")):
         y0, y1 = sorted((sign * BUS[0], sign * BUS[1]))
         block.rect("met4", left, y0, fixed_x + PITCH / 2, y1)
