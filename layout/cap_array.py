@@ -198,8 +198,8 @@ def unit(block, devices, x, bit, name=None):
     block.label(f"{name}/plate_p", "met3", x, RES_Y - 1.0)
     block.label(f"{name}/plate_n", "met3", x, -(RES_Y - 1.0))
     for sign, end in bias(block, devices, x):
-        name = f"off{bit}" if sign > 0 else "vss"
-        y0, y1 = line(name, sign > 0)
+        target = f"off{bit}" if sign > 0 else "vss"
+        y0, y1 = line(target, sign > 0)
         reach = end[1] if sign > 0 else end[3]
         block.rect("met1", end[0], min(y0, reach), end[2], max(y1, reach))
         block.via(end[0], y0, end[2], y1, "met1", "met2")
