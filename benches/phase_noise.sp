@@ -42,8 +42,9 @@ idrive tank_n tank_p dc 0 ac 1
 * The same tank without the core gives the loss and the Q. It has its own
 * sources, so that none of its noise reaches the oscillator.
 vtune_passive tune_passive 0 {vt}
+vcal_passive cal_passive 0 0.9
 xinductor_passive passive_p passive_n vdd tank_inductor
-xvaractor_passive passive_p passive_n tune_passive vdd 0 varactor
+xvaractor_passive passive_p passive_n tune_passive cal_passive vdd 0 varactor
 xarray_passive passive_p passive_n pbit0 pbit1 pbit2 pbit3 vdd 0 cap_array
 vpbit0 pbit0 0 {vdd*(code - 2*floor(code/2))}
 vpbit1 pbit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}

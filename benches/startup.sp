@@ -5,13 +5,15 @@ start-up margin of the loaded tank
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vtune vtune 0 1.4
+vcal cal 0 0.9
+rcal cal vref_cal 1k
 vcode code 0 {vdd}
 
 * OSCILLATOR
 * code 15 at 1.4 V, with the core
 xinductor tank_p tank_n vdd tank_inductor
 xcore tank_p tank_n ib_vco vdd vss vco_core
-xvaractor tank_p tank_n vtune vdd vss varactor
+xvaractor tank_p tank_n vtune vref_cal vdd vss varactor
 xarray tank_p tank_n code code code code vdd vss cap_array
 xqdiv tank_p tank_n ip in qp qn ib_qdiv vdd vss quad_divider
 xw_tank_p tank_p vss wire len=60
@@ -23,7 +25,7 @@ idrive tank_n tank_p dc 0 ac 1
 * PASSIVE TANK
 * The same tank without the core, so that the core's admittance is the difference of the two.
 xinductor_passive passive_p passive_n vdd tank_inductor
-xvaractor_passive passive_p passive_n vtune vdd vss varactor
+xvaractor_passive passive_p passive_n vtune vref_cal vdd vss varactor
 xarray_passive passive_p passive_n code code code code vdd vss cap_array
 xqdiv_passive passive_p passive_n passive_ip passive_in passive_qp passive_qn ib_passive vdd vss quad_divider
 xw_passive_p passive_p vss wire len=60

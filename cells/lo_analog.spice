@@ -6,7 +6,7 @@ xmux vctrl vref_cal hold vtune vdd vss vctrl_mux
 
 * TANK
 xcore tank_p tank_n ib_vco vdd vss vco_core
-xvar tank_p tank_n vtune vdd vss varactor
+xvar tank_p tank_n vtune vref_cal vdd vss varactor
 xarray tank_p tank_n b0 b1 b2 b3 vdd vss cap_array
 
 * QUADRATURE AND OUTPUTS
