@@ -16,9 +16,9 @@ xw_gbias gbias vss wire len=40
 
 * Gate resistors are res_high_po because a MOS pseudo-resistor forward-biases its junction at the
 * negative peak and pumps the gate up.
-* 1.7 kohm against about 7.2 pF of gate node in full inversion, a pole near 13 MHz
-xbias_p gate_p gbias vss sky130_fd_pr__res_high_po w=1 l=5
-xbias_n gate_n gbias vss sky130_fd_pr__res_high_po w=1 l=5
+* 1.2 kohm against about 7.2 pF of gate node in full inversion, a pole near 18 MHz
+xbias_p gate_p gbias vss sky130_fd_pr__res_high_po w=1 l=3.5
+xbias_n gate_n gbias vss sky130_fd_pr__res_high_po w=1 l=3.5
 
 * INVERSION-MODE PAIR
 * 800 um2 a side, L = 0.5 um for Q near 80 in inversion. The n-well is tied to vtune, so the
