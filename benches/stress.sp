@@ -21,10 +21,10 @@ set resultplot = $curplot
 
 * DEVICES
 * Name, group, drain, gate and source of every device of the tank: 0 the core, 1 the array's bit
-* buffers, 2 its units (switch and pull-downs), and, owned elsewhere but reported, 3 the varactor (drain
-* and source on vtune) and 4 the divider's input devices (the clock bias replica and the clocked pair
-* of each latch, whose gates the tank drives).
-* Every nfet's body is vss and every pfet's vdd. Units of a bit are alike but each is listed.
+* buffers, 2 its units (switch and pull-downs), 3 the varactor (drain, source and n-well on vtune) and
+* its gate-bias follower, and 4 the divider's input devices (the clock bias replica and the clocked
+* pair of each latch, whose gates the tank drives).
+* Bodies are at vss and vdd except in the varactor. Units of a bit are alike but each is listed.
 set dev = ( core.pair_p 0 tank_p tank_n xtank.xcore.tail )
 set dev = ( $dev core.pair_n 0 tank_n tank_p xtank.xcore.tail )
 set dev = ( $dev core.tail 0 xtank.xcore.tail xtank.xcore.gate vss )
@@ -92,6 +92,7 @@ set dev = ( $dev unit3_7.down_p 2 xtank.xarray.xunit3_7.plate_p xtank.xarray.on3
 set dev = ( $dev unit3_7.down_n 2 xtank.xarray.xunit3_7.plate_n xtank.xarray.on3 xtank.xarray.low )
 set dev = ( $dev varactor.var_p 3 xtank.vtune xtank.xvaractor.gate_p xtank.vtune )
 set dev = ( $dev varactor.var_n 3 xtank.vtune xtank.xvaractor.gate_n xtank.vtune )
+set dev = ( $dev varactor.follow 3 vdd xtank.vref_cal xtank.xvaractor.gbias )
 set dev = ( $dev qdiv.replica 4 xtank.ib_qdiv xtank.ib_qdiv vss )
 set dev = ( $dev qdiv.master.clock_track 4 xtank.xqdiv.xmaster.sense xtank.xqdiv.clock_p vss )
 set dev = ( $dev qdiv.master.clock_hold 4 xtank.xqdiv.xmaster.regen xtank.xqdiv.clock_n vss )
@@ -124,6 +125,7 @@ let worst_code = -1
 let worst_vt = -1
 let group_peak = vector(5)*0
 let swing_peak = 0
+let body_peak = 0
 let failed = 0
 let count = $#dev / 5
 let p = 0
@@ -184,19 +186,31 @@ while p < 4
     let i = i + 1
   end
 
+  * VARACTOR OXIDE
+  * The varactor's gate against its n-well, which the oxide sees in depletion, counts as a device
+  * voltage of its own.
+  let varactor_body = max(vecmax(abs(v(xtank.vtune) - v(xtank.xvaractor.gate_p))), vecmax(abs(v(xtank.vtune) - v(xtank.xvaractor.gate_n))))
+  if varactor_body > point_group[3]
+    let point_group[3] = varactor_body
+  end
+  if varactor_body > point_worst
+    let point_worst = varactor_body
+    set point_name = varactor.well
+    set point_kind = vgb
+  end
+
   * LEVELS
-  * for the record: the off or on plates of the largest bit, the array's low level and the
-  * varactor's gate against its body (vdd), which the gate oxide also sees in depletion
+  * for the record: the off or on plates of the largest bit and the array's low level
   let plate_low = vecmin(v(xtank.xarray.xunit3_0.plate_p))
   let plate_high = vecmax(v(xtank.xarray.xunit3_0.plate_p))
   let low_level = mean(v(xtank.xarray.low))
-  let varactor_body = max(vecmax(abs(v(vdd) - v(xtank.xvaractor.gate_p))), vecmax(abs(v(vdd) - v(xtank.xvaractor.gate_n))))
-  echo "stress: code $&c, $&vt_point V: plates of bit 3 from $&plate_low to $&plate_high V, low level $&low_level V, varactor gate to body $&varactor_body V"
+  echo "stress: code $&c, $&vt_point V: plates of bit 3 from $&plate_low to $&plate_high V, low level $&low_level V, varactor gate to well $&varactor_body V"
   echo "stress: code $&c, $&vt_point V: tank peak $&swing V differential, worst $point_name $point_kind $&point_worst V"
 
   * Carry the point's figures out of its plot.
   set worst_text = "$&point_worst"
   set swing_text = "$&swing"
+  set body_text = "$&varactor_body"
   let pg0 = point_group[0]
   let pg1 = point_group[1]
   let pg2 = point_group[2]
@@ -209,6 +223,7 @@ while p < 4
   let point_worst = $worst_text
   let swing = $swing_text
   let swing_peak = max(swing_peak, swing)
+  let body_peak = max(body_peak, $body_text)
   * A tank that did not oscillate would pass with no stress at all.
   if swing < 0.3
     let failed = 1
@@ -251,6 +266,7 @@ echo "varactor_peak_v = $&varactor_peak"
 echo "divider_peak_v = $&divider_peak"
 echo "peak_exact_v = $&peak_exact"
 if failed = 0
+  echo "varactor_body_v = $&body_peak"
   echo "peak_v = $&peak_rounded"
 end
 quit
