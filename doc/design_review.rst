@@ -106,8 +106,7 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        because the pMOS threshold falls and less of the C-V change lies above the 0.9 V hold. The need was
        also 2 MHz short of its parts (a count, the allowance and 10 MHz of drift make 30 MHz).
      - blocker
-     - The need is now one step plus 30 MHz plus the settling bound. The varactor itself is not yet
-       mended.
+     - The need is now one step plus 30 MHz plus the settling bound. The varactor is mended under 18.
      - rows ``varactor_reach``, ``varactor_reach_fast_hot`` and, in the crossings configuration,
        ``varactor_reach`` at sf, 1.62 V, 105 C, ss, 1.62 V, 105 C with res and cap low and ff, 1.62 V,
        105 C with res and cap high (found by ``make record-crossings``); the unmet ones are listed with
@@ -126,8 +125,8 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        subthreshold loop switch of vctrl_mux at ss_cold (about 15 kohm) put 50 to 157 ns time constants
        between vctrl and the VCO frequency.
      - major
-     - Open. The gate bias and the mux are not yet rebudgeted.
-     - row ``tuning_port_settling`` (every corner), listed as unmet because its bench is not built yet
+     - Mended under 20.
+     - row ``tuning_port_settling`` (every corner)
    * - 17
      - Frequencies read before the slow nodes settle: the tuning, reach and phase-noise benches read the
        VCO within 8.5 ns of a kick, while the search counts microseconds later.
@@ -135,3 +134,34 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - A recorded run bounds the early error at codes 0, 8 and 15 at every corner, and the reach need adds
        that bound. The plates settle within the 125 ns guard after a code change.
      - ``make record-settling`` (``runs/vco_settling.md``); row ``varactor_reach``
+   * - 18
+     - Varactor reach at the hot crossings with the gates at 0 V and the n-well at vdd: -20.8 MHz at ff,
+       1.62 V, 105 C, res and cap low, -0.99 MHz at sf, 1.62 V, 105 C, -9.12 MHz at ss, 1.62 V, 105 C,
+       res and cap low and -5.51 MHz at ff, 1.62 V, 105 C, res and cap high. The pfet threshold falls
+       by about 0.3 V when hot and the C-V transition slides down to the 0.9 V hold.
+     - blocker
+     - n-well on vtune, gates biased through 1.2 kohm res_high_po from an nfet follower of vref_cal,
+       whose output rises from 0.25 V cold to 0.41 V hot as its threshold falls. Smallest margin
+       15.3 MHz (ss, 1.62 V, 105 C, res and cap low).
+     - rows ``varactor_reach`` (every corner), ``varactor_reach_fast_hot`` and ``varactor_reach`` of the
+       crossings configuration
+   * - 19
+     - Varactor gate oxide: with the n-well at vdd and the gates near 0 V the gate-to-well voltage peaked
+       at 1.84 to 2.29 V, above 1.98 V at tt and at every 1.98 V corner, and the stress figure left it
+       out.
+     - major
+     - n-well on vtune, so the oxide sees vtune less the gate bias plus the gate swing. The stress bench
+       counts the gate-to-well voltage in its worst device and prints it as ``varactor_body_v``.
+     - rows ``varactor_oxide`` (every corner), ``varactor_oxide_high_supply`` (ss and ff at 1.98 V,
+       -40 and 105 C), ``varactor_oxide`` of the crossings configuration, and the ``device_stress``
+       rows
+   * - 20
+     - Tuning-port pole: a 50 mV step of vtune at 0.9 V, code 8, tt gave -22.5 MHz within 25 ns and
+       -10 MHz more with about 50 ns. The gate resistor (about 22 kohm against 7.2 pF a side) reaches
+       157 ns in full inversion, and the loop switch, subthreshold at 0.9 V at ss_cold and 1.62 V,
+       adds about 15 kohm against 3 to 7 pF of vtune.
+     - major
+     - Gate resistors of 1.2 kohm from the follower (near 400 ohm), loop switch with both bodies on
+       vtune (the nfet in its own p-well), at most 0.6 kohm at ss_cold and 1.62 V. The tuning-port
+       bench reads the step against a run without it, so the core's bias drift does not enter.
+     - row ``tuning_port_settling`` (tuning_port bench, every corner, 0.9 and 1.3 V)

@@ -72,6 +72,26 @@ code, tt, schematic), and their points are in `tuning_tt.csv`. The varactor's la
 of its range between 0.8 and 1.1 V, where KVCO at the I output peaks near 460 MHz/V at code 0 and
 300 MHz/V at code 15. Its mean over 0.4 to 1.4 V is about 210 MHz/V at code 0 (tuning bench, tt).
 
+## Tuning port
+
+vctrl reaches the varactor through the loop switch of vctrl_mux (at most 0.6 kohm over 0.4 to 1.4 V
+at ss_cold, 1.62 V). The varactor's n-well and its drains and sources sit on vtune, and its gates are
+biased through 1.2 kohm from a follower of vref_cal, so the port looks like a capacitance behind a
+series resistance. The loop filter should be designed for the values below. They come from the
+tuning-port bench (code 8, a 50 mV step from a 1 kohm source), which takes the capacitance from the
+step's charge and the series resistance from its first moment, less the source's 1 kohm.
+
+| Corner | Port C at 0.9 V (pF) | Series R at 0.9 V (kohm) | Port C at 1.3 V (pF) | Series R at 1.3 V (kohm) | 90 percent settling, 0.9 and 1.3 V (ns) |
+|---|---|---|---|---|---|
+| tt | 4.24 | 0.70 | 8.65 | 0.92 | 23.1, 41.2 |
+| ss_hot | 5.65 | 1.60 | 9.87 | 1.13 | 29.3, 48.3 |
+| ss_cold | 3.40 | 0.93 | 8.48 | 1.10 | 30.2, 41.5 |
+| ff_cold | 3.39 | not resolved | 7.50 | 0.77 | 24.0, 34.2 |
+
+We design the loop filter for 10 pF behind 1.6 kohm, a pole near 10 MHz. At ff_cold and 0.9 V the
+step moves the VCO by only 2.1 MHz, and the charge's first moment is too small to give a resistance.
+The settling row holds 90 percent of the frequency change within 75 ns at every corner.
+
 ## Band search
 
 | Step | Reference cycles |
@@ -99,9 +119,9 @@ which the macro bench uses to count at code 8.
   bit buffer, which sees the supply itself plus 20 to 30 uV of ripple. The stress figure is rounded
   to 0.1 mV, half the simulator's tolerance at 1.98 V, and the bench prints the unrounded value as
   `peak_exact_v`.
-- The varactor's gate-to-well voltage is not part of the stress figure. With the well at vdd and the
-  gates near 0 V it peaks at 1.84 to 2.29 V, above 1.98 V at tt and at every 1.98 V corner. This is
-  open with the varactor's gate bias.
+- The varactor's n-well is on vtune, so its gate-to-well voltage is vtune less the gate bias plus
+  the gate swing. The stress bench counts it as a device voltage of the varactor and prints it as
+  `varactor_body_v` (1.14 V at tt).
 - The tuning, reach and phase-noise benches read the VCO within 8.5 ns of a kick. The settling record
   (`runs/vco_settling.md`) bounds the error of that early reading at 7.52 MHz over codes 0, 8 and 15
   at every corner, and the reach need adds 7.6 MHz for it. After a code change the frequency is
