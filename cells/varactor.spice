@@ -6,17 +6,17 @@ xcouple_p tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcouple_n tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * GATE BIAS
-* An nfet follower from vref (0.9 V) sets the gates near 0.25 V cold and 0.4 V hot, so the C-V
+* An nfet follower from vref (0.9 V) sets the gates at 0.25 V at ss_cold and 0.41 V at ff, 1.62 V, 105 C, so the C-V
 * transition moves up with temperature as the pfet threshold falls. The follower sits in its own
 * p-well (deep n-well) with its body at its source, for a steeper temperature slope and no body effect.
-* 170 uA, 1/gm near 400 ohm, so the gate node's pole is set by the gate resistors
+* 105 to 215 uA, 250 to 330 ohm at its output, so the gate resistors set the gate node's pole
 xfollow vdd vref gbias gbias sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xload gbias vss vss sky130_fd_pr__res_high_po w=2 l=12
 xw_gbias gbias vss wire len=40
 
 * Gate resistors are res_high_po because a MOS pseudo-resistor forward-biases its junction at the
 * negative peak and pumps the gate up.
-* 1.2 kohm against about 7.2 pF of gate node in full inversion, a pole near 18 MHz
+* 1.3 to 1.8 kohm over the corners against about 7.2 pF of gate node in full inversion, 9 to 13 ns
 xbias_p gate_p gbias vss sky130_fd_pr__res_high_po w=1 l=3.5
 xbias_n gate_n gbias vss sky130_fd_pr__res_high_po w=1 l=3.5
 

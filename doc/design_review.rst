@@ -140,7 +140,7 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        res and cap low and -5.51 MHz at ff, 1.62 V, 105 C, res and cap high. The pfet threshold falls
        by about 0.3 V when hot and the C-V transition slides down to the 0.9 V hold.
      - blocker
-     - n-well on vtune, gates biased through 1.2 kohm res_high_po from an nfet follower of vref_cal,
+     - n-well on vtune, gates biased through 1.5 kohm res_high_po from an nfet follower of vref_cal,
        whose output rises from 0.25 V cold to 0.41 V hot as its threshold falls. Smallest margin
        15.3 MHz (ss, 1.62 V, 105 C, res and cap low).
      - rows ``varactor_reach`` (every corner), ``varactor_reach_fast_hot`` and ``varactor_reach`` of the
@@ -161,7 +161,7 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        157 ns in full inversion, and the loop switch, subthreshold at 0.9 V at ss_cold and 1.62 V,
        adds about 15 kohm against 3 to 7 pF of vtune.
      - major
-     - Gate resistors of 1.2 kohm from the follower (near 400 ohm), loop switch with both bodies on
+     - Gate resistors of 1.5 kohm (1.3 to 1.8 kohm over the corners) from the follower (250 to 330 ohm), loop switch with both bodies on
        vtune (the nfet in its own p-well), at most 0.6 kohm at ss_cold and 1.62 V. The tuning-port
        bench reads the step against a run without it, so the core's bias drift does not enter.
      - row ``tuning_port_settling`` (tuning_port bench, every corner, 0.9 and 1.3 V)

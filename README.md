@@ -54,7 +54,7 @@ from .noise at the DC point with the tank equation, not a periodic noise analysi
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | pending | | | |
 
 The varactor and vctrl_mux have changed since that run. The varactor's n-well is on vtune and its
-gates are biased through 1.2 kohm from a follower of vref_cal, and the loop switch has its bodies on
+gates are biased through 1.5 kohm from a follower of vref_cal, and the loop switch has its bodies on
 vtune. One bench at one corner at a time (`signoff sim`) then gave, on the schematic:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |

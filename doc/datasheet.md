@@ -76,7 +76,7 @@ of its range between 0.8 and 1.1 V, where KVCO at the I output peaks near 460 MH
 
 vctrl reaches the varactor through the loop switch of vctrl_mux (at most 0.6 kohm over 0.4 to 1.4 V
 at ss_cold, 1.62 V). The varactor's n-well and its drains and sources sit on vtune, and its gates are
-biased through 1.2 kohm from a follower of vref_cal, so the port looks like a capacitance behind a
+biased through 1.5 kohm from a follower of vref_cal, so the port looks like a capacitance behind a
 series resistance. The loop filter should be designed for the values below. They come from the
 tuning-port bench (code 8, a 50 mV step from a 1 kohm source), which takes the capacitance from the
 step's charge and the series resistance from its first moment, less the source's 1 kohm.

@@ -8,8 +8,8 @@ When vtune steps, the gates follow it through the inverted channel, and the capa
 as the gates return to their bias through that resistor.
 
 Fix:
-- The gate resistors are 1.2 kohm, fed from a follower whose output is near 400 ohm, so the gate node
-  settles in about 12 ns. The lower resistor also lowers the gates' share of the FM noise.
+- The gate resistors are 1.5 kohm (1.3 to 1.8 kohm over the corners), fed from a follower whose
+  output is 250 to 330 ohm, so the gate node settles in 9 to 13 ns. The lower resistor also lowers the gates' share of the FM noise.
 - Both devices of the loop switch have their bodies on vtune (the nfet in its own p-well), which
   removes the body effect that kept them subthreshold. The switch is at most 0.6 kohm over 0.4 to
   1.4 V at ss_cold and 1.62 V, against 2 to 260 kohm per 10 um with the bodies at the rails.

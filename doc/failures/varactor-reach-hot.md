@@ -18,8 +18,8 @@ We tried, on the reach bench with an ideal gate bias:
 
 The gate bias must therefore rise with temperature by about 0.15 V between -40 and 105 C.
 
-Fix: the n-well is tied to vtune, and the gates are biased through 1.2 kohm res_high_po from an nfet
-follower of vref_cal (200/0.15 um in its own p-well, 170 uA). Its Vgs falls when hot, so the bias goes
+Fix: the n-well is tied to vtune, and the gates are biased through 1.5 kohm res_high_po from an nfet
+follower of vref_cal (200/0.15 um in its own p-well, 105 to 215 uA). Its Vgs falls when hot, so the bias goes
 from 0.25 V at ss_cold to 0.41 V at ff, 1.62 V, 105 C, and the C-V transition moves up as the pfet
 threshold falls. The pfet threshold moves little between ss and ff, so temperature is what the bias
 has to follow. The reach bench now meets its need at every CI corner and at the nine crossings, with
