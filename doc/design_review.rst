@@ -142,7 +142,8 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - blocker
      - n-well on vtune, gates biased through 1.5 kohm res_high_po from an nfet follower of vref_cal,
        whose output rises from 0.25 V cold to 0.41 V hot as its threshold falls. Smallest margin
-       15.3 MHz (ss, 1.62 V, 105 C, res and cap low).
+       12.6 MHz (ss, 1.62 V, 105 C, res and cap low), with the settling bound raised to 10.3 MHz by a
+       rerun of the settling record at ff_cold.
      - rows ``varactor_reach`` (every corner), ``varactor_reach_fast_hot`` and ``varactor_reach`` of the
        crossings configuration
    * - 19

@@ -55,7 +55,8 @@ from .noise at the DC point with the tank equation, not a periodic noise analysi
 
 The varactor and vctrl_mux have changed since that run. The varactor's n-well is on vtune and its
 gates are biased through 1.5 kohm from a follower of vref_cal, and the loop switch has its bodies on
-vtune. One bench at one corner at a time (`signoff sim`) then gave, on the schematic:
+vtune. One bench at one corner at a time (`signoff sim`) then gave, on the schematic (ss_hot and ss_cold
+reach figures are the earlier run's less the 2.7 MHz by which the settling bound rose, see below):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -63,14 +64,16 @@ vtune. One bench at one corner at a time (`signoff sim`) then gave, on the schem
 | band_2g4835 (MHz) | at least 0 | 27.6 | 44.0 | 25.4 | 20.5 |
 | startup_margin | at least 2 | | 2.42 | | |
 | phase_noise, estimate (dBc/Hz) | at most -94 | -113.8 | -111.6 | -111.4 | -113.9 |
-| varactor_reach (MHz) | at least 0 | 65.9 | 48.5 | 107.2 | 53.6 |
-| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 20.2 |
+| varactor_reach, settling bound 10.3 MHz (MHz) | at least 0 | 63.2 | 45.8 | 104.5 | 50.9 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 17.5 |
 | varactor_oxide, gate to well (V) | at most 1.98 | 1.14 | 1.12 | 1.23 | 1.16 |
 | device_stress (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
 | tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 23.1, 41.2 | 29.3, 48.3 | 30.2, 41.5 | 24.0, 34.2 |
 
-At the crossings the reach margin is 24.7 MHz (sf_1v62_hot), 15.3 MHz (ss_hot_low) and 53.6 MHz
-(ff_hot_high), and the gate-to-well voltage is 1.05 to 1.23 V.
+At the crossings the reach margin is 22.0 MHz (sf_1v62_hot), 12.6 MHz (ss_hot_low) and 50.9 MHz
+(ff_hot_high), and the gate-to-well voltage is 1.05 to 1.23 V. The reach need now adds 10.3 MHz for
+the early reading, from a rerun of the settling record at ff_cold, codes 8 and 15
+(`runs/vco_settling_follower.md`), against 7.6 MHz before.
 
 The crossings configuration keeps the crossings that no CI corner reproduces. In the clean-clone run
 the stress bench gave 1.98 V (ss_1v98_cold_low, ff_cold_high), 1.62 V (sf_1v62_hot, ff_hot_high),

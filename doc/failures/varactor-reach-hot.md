@@ -22,9 +22,11 @@ Fix: the n-well is tied to vtune, and the gates are biased through 1.5 kohm res_
 follower of vref_cal (200/0.15 um in its own p-well, 105 to 215 uA). Its Vgs falls when hot, so the bias goes
 from 0.25 V at ss_cold to 0.41 V at ff, 1.62 V, 105 C, and the C-V transition moves up as the pfet
 threshold falls. The pfet threshold moves little between ss and ff, so temperature is what the bias
-has to follow. The reach bench now meets its need at every CI corner and at the nine crossings, with
+has to follow. The reach bench met its need at every CI corner and at the nine crossings, with
 15.3 MHz at ss, 1.62 V, 105 C, res and cap low as the smallest margin and 20.2 MHz at ff, 1.62 V,
-105 C, res and cap low.
+105 C, res and cap low. The settling record, rerun at ff_cold for codes 8 and 15, then gave an early
+error of 10.29 MHz against 7.52 MHz before, so the need now adds 10.3 MHz and those margins are 12.6
+and 17.5 MHz.
 
 The raised bias leaves less varactor capacitance at 0.9 V, so the band margins of the tuning bench
 fell (band_2g400 at ff_cold from 61.8 to 9.0 MHz, every corner still met).
