@@ -124,7 +124,9 @@ which the macro bench uses to count at code 8.
   `varactor_body_v` (1.14 V at tt).
 - The tuning, reach and phase-noise benches read the VCO within 8.5 ns of a kick. The settling record
   (`runs/vco_settling.md`) bounds the error of that early reading at 7.52 MHz over codes 0, 8 and 15
-  at every corner, and the reach need adds 7.6 MHz for it. After a code change the frequency is
+  at every corner with the earlier varactor. With the current one, a rerun at ff_cold for codes 8 and
+  15 (`runs/vco_settling_follower.md`) gave 10.29 MHz, and the reach need adds 10.3 MHz for it. The
+  other corners have not been rerun. After a code change the frequency is
   within 1.1 MHz of the end of the run once the 125 ns guard has passed. The record also shows a
   slower drift of 1 to 5 MHz between 0.5 and 1.1 us, from the tail bias filter.
 - Supply power is the analog supply current after the window has closed. The logic runs in d_cosim,
