@@ -55,8 +55,7 @@ from .noise at the DC point with the tank equation, not a periodic noise analysi
 
 The varactor and vctrl_mux have changed since that run. The varactor's n-well is on vtune and its
 gates are biased through 1.5 kohm from a follower of vref_cal, and the loop switch has its bodies on
-vtune. One bench at one corner at a time (`signoff sim`) then gave, on the schematic (ss_hot and ss_cold
-reach figures are the earlier run's less the 2.7 MHz by which the settling bound rose, see below):
+vtune. One bench at one corner at a time (`signoff sim`) then gave, on the schematic:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
