@@ -67,10 +67,13 @@ vtune. One bench at one corner at a time (`signoff sim`) then gave, on the schem
 | varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 17.5 |
 | varactor_oxide, gate to well (V) | at most 1.98 | 1.14 | 1.12 | 1.23 | 1.16 |
 | device_stress (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
+| iq_error (deg) | within 3 | 0.150 | 0.038 | 0.158 | 0.187 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -1.62 to 2.03 | | | |
 | tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 23.1, 41.2 | 29.3, 48.3 | 30.2, 41.5 | 24.0, 34.2 |
 
 At the crossings the reach margin is 22.0 MHz (sf_1v62_hot), 12.6 MHz (ss_hot_low) and 50.9 MHz
-(ff_hot_high), and the gate-to-well voltage is 1.05 to 1.23 V. The reach need now adds 10.3 MHz for
+(ff_hot_high), and the gate-to-well voltage is 1.05 to 1.23 V. The tuning port settles in 23.2 and 39.1 ns at
+sf_1v62_hot (0.9 and 1.3 V). The reach need now adds 10.3 MHz for
 the early reading, from a rerun of the settling record at ff_cold, codes 8 and 15
 (`runs/vco_settling_follower.md`), against 7.6 MHz before.
 
