@@ -6,24 +6,24 @@ vground vss 0 0
 ivco vdd ib 50u
 
 * TANK
-* The tank inductor's own model (1 nH and 3.83 ohm a half, Q = 8 at 4.88 GHz), written out so
+* The tank inductor's own model (0.96 nH and 3.68 ohm a half, Q = 8 at 4.88 GHz), written out so
 * that the core is the only cell of the deck.
 * The fixed capacitor puts the resonance near 4.0 GHz, where the loaded tank sits at code 15 and
 * 1.4 V; the resistor stands for the array, varactor and divider losses there (0.75 of 6.8 mS).
-lp tank_p loss_p 1n
-rp loss_p vdd 3.83
-ln tank_n loss_n 1n
-rn loss_n vdd 3.83
+lp tank_p loss_p 0.96n
+rp loss_p vdd 3.68
+ln tank_n loss_n 0.96n
+rn loss_n vdd 3.68
 ctank tank_p tank_n 0.68p
 rtank tank_p tank_n 2.7k
 xcore tank_p tank_n ib vdd vss vco_core
 idrive tank_n tank_p dc 0 ac 1
 
 * PASSIVE TANK
-lp_passive passive_p passive_loss_p 1n
-rp_passive passive_loss_p vdd 3.83
-ln_passive passive_n passive_loss_n 1n
-rn_passive passive_loss_n vdd 3.83
+lp_passive passive_p passive_loss_p 0.96n
+rp_passive passive_loss_p vdd 3.68
+ln_passive passive_n passive_loss_n 0.96n
+rn_passive passive_loss_n vdd 3.68
 ctank_passive passive_p passive_n 0.68p
 rtank_passive passive_p passive_n 2.7k
 idrive_passive passive_n passive_p dc 0 ac 1

@@ -114,9 +114,4 @@ xunit3_5 tank_p tank_n on3 off3 low vdd vss cap_array_unit
 xunit3_6 tank_p tank_n on3 off3 low vdd vss cap_array_unit
 xunit3_7 tank_p tank_n on3 off3 low vdd vss cap_array_unit
 
-* BAND OFFSET
-* 43 fF, code 0 at 5.35 GHz at tt and 0.9 V
-xfixed_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xfixed_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-
 .ends cap_array

@@ -314,25 +314,6 @@ def bit_slice(block, devices, x, bit):
     block.label(f"b{bit}", "met1", x + INVERTER_X, 0)
 
 
-def fixed_slice(block, devices, x):
-    """Band-offset MIMs from each tank bus to vss."""
-    cell = devices.get("cap_mim_m3_1", "array_offset", w=4.5, l=4.5)
-    block.tap(x + VSS_X - 0.25, -2.0, x + VSS_X + 0.25, 2.0)
-    vline(block, "met1", x + VSS_X, line("vss", False)[0], line("vss", True)[1])
-    for y0 in (line("vss", True)[0], line("vss", False)[0]):
-        block.via(x + VSS_X - TRACK, y0, x + VSS_X + TRACK, y0 + LINE_WIDTH, "met1", "met2")
-    for sign in (1, -1):
-        top, bottom, capm = mim(block, cell, x + MIM_X, sign * MIM_Y, mirror=sign < 0)
-        y0, y1 = sorted((top[3] if sign > 0 else top[1], sign * BUS[0]))
-        block.rect("met4", top[0], y0, top[2], y1)
-        near = bottom[1] if sign > 0 else bottom[3]
-        y0, y1 = sorted((sign * 0.95, sign * 1.45))
-        block.rect("met3", x - 0.4, min(y0, near), x + 0.4, max(y1, near + sign * 0.3))
-        block.via(x - 0.4, y0, x + 0.4, y1, "met2", "met3")
-        block.rect("met2", x + VSS_X - TRACK, y0, x + 0.4, y1)
-        block.via(x + VSS_X - TRACK, y0, x + VSS_X + TRACK, y1, "met1", "met2")
-
-
 def low_slice(block, devices, x):
     """Low-level divider from vdd and its hold MIM."""
     top_cell = devices.get("res_high_po_0p35", "array_low_top", l=25.47, nx=2, snake=1, guard=0)
@@ -378,7 +359,6 @@ def draw(block, devices):
         count[bit] += 1
 
     fixed_x = (len(ORDER) + 2) * PITCH
-    fixed_slice(block, devices, fixed_x)
     for bit in range(4):
         bit_slice(block, devices, fixed_x + SLICE * (bit + 1) + 4.0, bit)
     low_x = fixed_x + SLICE * 4 + 36.0
@@ -392,7 +372,7 @@ def draw(block, devices):
     # off0 next to the bus, 2.5 fF from tank_p took a bit buffer to 1.9825 V at ff_cold; the vss line
     # alone between them still left 0.6 fF.
     risers = [position * PITCH for position in range(1, len(ORDER) + 1)]
-    edges = [left] + [edge for riser in risers for edge in (riser - 0.85, riser + 0.85)] + [fixed_x + PITCH / 2]
+    edges = [left] + [edge for riser in risers for edge in (riser - 0.85, riser + 0.85)] + [fixed_x - PITCH / 2]
     for sign in (1, -1):
         names = TOP_LINES if sign > 0 else BOTTOM_LINES
         outer = line(names[-1], sign > 0)
@@ -406,7 +386,7 @@ def draw(block, devices):
             block.rect("met3", middle - 0.3, min(vss[0], near), middle + 0.3, max(vss[1], near))
     for sign, name in ((1, "tank_p"), (-1, "tank_n")):
         y0, y1 = sorted((sign * BUS[0], sign * BUS[1]))
-        block.rect("met4", left, y0, fixed_x + PITCH / 2, y1)
+        block.rect("met4", left, y0, fixed_x - PITCH / 2, y1)
         block.label(name, "met4", left + 1.0, (y0 + y1) / 2)
     for top, names in ((True, TOP_LINES), (False, BOTTOM_LINES)):
         for name in names:

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,9 +34,31 @@ def sample_errors(folder, samples):
     return values, missing
 
 
+# NETLIST
+MULTIPLIER = re.compile(r"\sm\s*=", re.IGNORECASE)
+
+
+def drawn_blocks():
+    """Blocks that the benches simulate from their extraction, by their layout key."""
+    with open(ROOT / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def multiplied_instances():
+    """Instance lines of the project's cells that carry m=, which would share one mismatch draw."""
+    found = []
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            code = line.split(";")[0]
+            if code[:1].lower() == "x" and MULTIPLIER.search(code):
+                found.append(f"{path.name}:{number}")
+    return found
+
+
 # RECORD
 
-def write_record(path, values, missing, samples, command):
+def write_record(path, values, missing, samples, command, drawn, multiplied):
     errors = np.array([value for _, value in values])
     worst_sample, worst = max(values, key=lambda item: abs(item[1]))
     mean, sigma = float(errors.mean()), float(errors.std(ddof=1))
@@ -42,10 +66,15 @@ def write_record(path, values, missing, samples, command):
     lines = [
         "# I/Q phase error over mismatch", "",
         "We ran the quadrature bench (VCO core, quadrature divider and buffers at the 100 fF loads, code 8, "
-        f"0.9 V) on the schematic with estimated wire loads at tt, {samples} fixed-seed mismatch samples "
-        f"(seeds 1 to {samples}), made by `make {TARGET}` (`{command}`). Every MOS, cap_mim_m3_1 and "
-        "res_high_po instance carries its own mismatch draw in the kit's models, and no matched device "
-        "is an m= copy.", "",
+        f"0.9 V) at tt, {samples} fixed-seed mismatch samples (seeds 1 to {samples}), made by "
+        f"`make {TARGET}` (`{command}`). "
+        + (f"The drawn blocks ({', '.join(drawn)}) are simulated from their capacitance-only extraction, "
+           "and the rest from the schematic with estimated wire loads. " if drawn else
+           "Every block is simulated from the schematic with estimated wire loads. ")
+        + "Every MOS, cap_mim_m3_1 and res_high_po instance carries its own mismatch draw in the kit's "
+        "models. "
+        + ("A scan of cells/*.spice found no instance with m=, so no matched device shares a draw." if not multiplied
+           else f"Instances with m= (one shared draw each): {', '.join(multiplied)}."), "",
         "| Quantity | Value |", "|---|---|",
         f"| Samples read | {len(values)} of {samples} |",
         f"| Mean (deg) | {mean:+.3f} |",
@@ -76,7 +105,7 @@ def main():
     values, missing = sample_errors(args.work, args.samples)
     if not values:
         sys.exit(f"no sample gave a phase error (signoff sim exit {run.returncode})")
-    write_record(args.out, values, missing, args.samples, command)
+    write_record(args.out, values, missing, args.samples, command, drawn_blocks(), multiplied_instances())
     print(f"wrote {args.out}")
     if missing or run.returncode != 0:
         sys.exit(1)

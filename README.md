@@ -9,7 +9,7 @@ binary-searches the code.
 
 ```
                vdd
-                |  tank_inductor (1 nH + 1 nH, Q 8, outside the core)
+                |  tank_inductor (0.96 nH + 0.96 nH, Q 8, outside the core)
          tank_p +------+ tank_n
            |    cap_array[3:0]   varactor <- vctrl_mux <- vctrl / vref_cal
            |    vco_core (cross-coupled nMOS, L = 1 um tail mirror, RC-filtered bias)
