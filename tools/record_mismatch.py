@@ -56,6 +56,11 @@ def multiplied_instances():
     return found
 
 
+def commit():
+    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return run.stdout.strip() or "unknown"
+
+
 # RECORD
 
 def write_record(path, values, missing, samples, command, drawn, multiplied):
@@ -67,7 +72,7 @@ def write_record(path, values, missing, samples, command, drawn, multiplied):
         "# I/Q phase error over mismatch", "",
         "We ran the quadrature bench (VCO core, quadrature divider and buffers at the 100 fF loads, code 8, "
         f"0.9 V) at tt, {samples} fixed-seed mismatch samples (seeds 1 to {samples}), made by "
-        f"`make {TARGET}` (`{command}`). "
+        f"`make {TARGET}` (`{command}`) on commit {commit()}. "
         + (f"The drawn blocks ({', '.join(drawn)}) are simulated from their capacitance-only extraction, "
            "and the rest from the schematic with estimated wire loads. " if drawn else
            "Every block is simulated from the schematic with estimated wire loads. ")
