@@ -168,3 +168,33 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        vtune (the nfet in its own p-well), at most 0.6 kohm at ss_cold and 1.62 V. The tuning-port
        bench reads the step against a run without it, so the core's bias drift does not enter.
      - row ``tuning_port_settling`` (tuning_port bench, every corner, 0.9 and 1.3 V)
+   * - 21
+     - The core was on the schematic with estimated wire loads in every transistor row.
+     - major
+     - vco_core (cross-quad pair, tail mirror with its diode in the centre), cap_array (units in a row
+       between two dummies, bits in common centroid about the middle unit) and quad_divider (every pair
+       of both latches as A B B A units) are drawn by ``layout/draw.py`` from Magic's device
+       generators, clean in drc and matched in lvs, and every bench simulates their capacitance-only
+       extraction. The extracted wiring moved the divider's window and the band (rows 22 and 23).
+     - configurations ``vco_core``, ``cap_array`` and ``quad_divider`` (drc, lvs, pex and one row each);
+       the key ``lo_core_layout`` lists what is not drawn yet
+   * - 22
+     - The first drawing of the first divider stopped dividing at 4.6 and 5.1 GHz (ratio up to 2.98)
+       with about 40 fF of wiring on each output.
+     - major
+     - Four units a pair, resistors along the rows, wider track and trunk pitches: 27 to 29 fF an
+       output. With 35 fF a side it divides at both frequencies at tt, ff 1.62 V 105 C and ss 1.98 V
+       -40 C. At 60 fF a side it still stops at 5.1 GHz, so the margin for heavier loads is small.
+     - row ``quad_divider_ratio``; ``divider_range`` rows on the extraction
+   * - 23
+     - On the extracted tank code 0 sat at 5.035 GHz at tt and band_2g4835 missed by 58.75 and 57.70 MHz
+       at ss_hot and ss_cold.
+     - major
+     - Band-offset MIMs removed and the inductor model at 0.96 nH with Q = 8 kept.
+     - rows ``band_2g400`` and ``band_2g4835`` (every corner)
+   * - 24
+     - A layout slip of the array (two bits' gate lines crossed in the bus) had no check.
+     - minor
+     - A patch to the layout script crosses them, and lvs catches it.
+     - fault ``array_gate_lines_swapped`` of the ``cap_array`` configuration; the start-up fault now
+       draws the mirror diode with ten fingers (``diode_fingers``)
