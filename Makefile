@@ -48,6 +48,7 @@ test: build
 
 # SIGN-OFF
 signoff: build
+	signoff run signoff/varactor.toml
 	signoff run $(CONFIG)
 	signoff run $(CROSSINGS)
 	signoff run signoff/quad_divider.toml

@@ -12,7 +12,6 @@ xcouple_n tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * 105 to 215 uA, 250 to 330 ohm at its output, so the gate resistors set the gate node's pole
 xfollow vdd vref gbias gbias sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xload gbias vss vss sky130_fd_pr__res_high_po w=2 l=12
-xw_gbias gbias vss wire len=40
 
 * Gate resistors are res_high_po because a MOS pseudo-resistor forward-biases its junction at the
 * negative peak and pumps the gate up.
@@ -56,12 +55,5 @@ xvar_n12 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=1
 xvar_n13 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xvar_n14 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xvar_n15 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-
-* WIRES
-xw_tank_p tank_p vss wire len=20
-xw_tank_n tank_n vss wire len=20
-xw_vtune vtune vss wire len=60
-xw_gate_p gate_p vss wire len=30
-xw_gate_n gate_n vss wire len=30
 
 .ends varactor

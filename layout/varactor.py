@@ -1,0 +1,240 @@
+"""Draws the varactor: two mirrored pMOS halves with their coupling MIMs, gate resistors and the follower."""
+
+import subprocess
+import sys
+
+import gdstk
+
+from draw import MAGICRC, shapes, snap
+
+DNWELL = (64, 18)
+
+# ARRAY
+# Each half is 160 fingers of 10 um at l = 0.5 um, drawn as eight devices of 20 fingers in two
+# columns and four rows. gate_p takes the left columns, gate_n their mirror image on the right.
+COLUMNS = (-27.9, -9.4, 9.4, 27.9)
+ROWS = (0.0, -12.8, -25.6, -38.4)
+BUSES = (-3.0, 0.0, 3.0)     # vtune buses on met2, across the whole array
+GATE_OFFSET = 1.0            # gate spines lie inside the MIM's plate
+RING_LINK = 8.2              # met2 from the buses to each device's well ring
+WELL = (36.635, 6.095, -44.495)
+SUB_RING = 1.0               # gap from the well to the vss tap ring
+STRAP = 0.3
+
+# COUPLING
+MIM_X = 18.65
+MIM_Y = 17.5
+TOP = 28.2
+
+# BIAS
+GATE_RES_Y = -51.6
+GBIAS_BUS = -54.35
+FOLLOWER_Y = -72.0
+LOAD_X = 14.0
+GBIAS_X, VREF_X, VDD_X, VSS_X = 10.0, 2.0, -10.0, 20.0
+BOTTOM = -84.0
+# Isolated p-well: the n-well ring lies 0.4 um outside and 1.03 um inside the deep n-well edge.
+PWELL_HALF = (6.8, 7.2)
+
+
+def straight_resistor(devices, name, w, l):
+    """A one-segment res_high_po of any width; the kit's generators only draw the five listed widths."""
+    key = ("res_high_po", w, l)
+    if key in devices.cache:
+        return devices.cache[key]
+    script = f"""load {name}
+box 0um 0um 0um 0um
+set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+dict set p w {w}
+dict set p l {l}
+dict set p guard 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw $p
+gds write {name}.gds
+quit -noprompt
+"""
+    tcl = devices.workdir / f"{name}.tcl"
+    tcl.write_text(script)
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
+                         cwd=devices.workdir, capture_output=True, text=True, timeout=300)
+    gds = devices.workdir / f"{name}.gds"
+    if run.returncode != 0 or not gds.exists():
+        sys.exit(f"magic could not draw res_high_po w={w} l={l}:\n{run.stdout}\n{run.stderr}")
+    cell = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == name)
+    devices.library.add(cell)
+    devices.cache[key] = cell
+    return cell
+
+
+def draw(block, devices):
+    pfet = devices.get("pfet_01v8", "varactor_unit", w=10, l=0.5, nf=20, guard=1, viagb=100, viagt=100)
+    nfet = devices.get("nfet_01v8", "varactor_follower", w=10, l=0.15, nf=20, guard=1, viagb=100, viagt=100)
+    mim = devices.get("cap_mim_m3_1", "varactor_couple", w=17, l=17)
+    gate_res = straight_resistor(devices, "varactor_gate_res", 1.0, 3.5)
+    load_res = straight_resistor(devices, "varactor_load", 2.0, 12)
+
+    draw_array(block, pfet)
+    draw_coupling(block, mim)
+    draw_gate_resistors(block, gate_res)
+    draw_follower(block, nfet, load_res)
+
+
+def strips(cell):
+    return [(a[0] + b[0]) / 2 for a, b in shapes(cell, "met1") if b[1] - a[1] > 3]
+
+
+def gate_pads(cell):
+    pads = [b for b in shapes(cell, "met1") if b[1][1] - b[0][1] < 0.5 and b[1][0] - b[0][0] < 1.0]
+    return min(a[0] for a, b in pads), max(b[0] for a, b in pads), pads
+
+
+def point_via(block, x, y, lower, upper):
+    block.via(x - 0.075, y - 0.075, x + 0.075, y + 0.075, lower, upper)
+
+
+def draw_array(block, pfet):
+    sd = strips(pfet)
+    left, right, pads = gate_pads(pfet)
+    gate_y = max(b[1] for a, b in pads) - 0.115
+    width, top, bottom = WELL
+
+    for cx in COLUMNS:
+        spine = cx + (GATE_OFFSET if abs(cx) > 20 else -GATE_OFFSET) * (1 if cx < 0 else -1)
+        for cy in ROWS:
+            block.place(pfet, cx, cy)
+
+            # gate rows and their vias to the spine
+            for y in (gate_y, -gate_y):
+                block.rect("met1", cx + left, cy + y - 0.115, cx + right, cy + y + 0.115)
+                point_via(block, spine, cy + y, "met1", "met3")
+
+            # every strip on the vtune buses, the buses on the well ring
+            for by in BUSES:
+                for s in sd:
+                    block.via(cx + s - 0.075, cy + by - 0.4, cx + s + 0.075, cy + by + 0.4, "met1", "met2")
+            for side in (-1, 1):
+                x = cx + side * RING_LINK
+                block.rect("met2", x - 0.15, cy - 5.83 - 0.16, x + 0.15, cy + 5.83 + 0.16)
+                for y in (-5.83, 5.83):
+                    point_via(block, x, cy + y, "met1", "met2")
+
+        # gate spine up into the MIM's bottom plate; the outer one also down to its resistor
+        low = GATE_RES_Y + 2.0 if abs(cx) > 20 else ROWS[-1] - gate_y - 0.3
+        block.rect("met3", spine - STRAP, low, spine + STRAP, MIM_Y - 8.0)
+        if abs(cx) < 20:
+            block.label("gate_p" if cx < 0 else "gate_n", "met3", spine, ROWS[1])
+
+    for cy in ROWS:
+        for by in BUSES:
+            block.rect("met2", -width + 0.4, cy + by - 0.4, width - 0.4, cy + by + 0.4)
+            block.via(-STRAP, cy + by - 0.4, STRAP, cy + by + 0.4, "met2", "met3")
+
+    # one n-well for both halves, tied to vtune
+    block.rect("nwell", -width, bottom, width, top)
+
+    # vtune spine to the top edge between the tank outputs
+    block.rect("met3", -STRAP, ROWS[-1] - 3.5, STRAP, TOP - 1.2)
+    block.via(-STRAP, TOP - 2.2, STRAP, TOP - 1.2, "met3", "met4")
+    block.rect("met4", -STRAP, TOP - 2.2, STRAP, TOP)
+    block.label("vtune", "met4", 0.0, TOP - 0.4)
+
+    # vss tap ring around the well
+    x0, x1 = -width - SUB_RING - 0.5, width + SUB_RING + 0.5
+    y0, y1 = bottom - SUB_RING - 0.5, top + SUB_RING + 0.5
+    block.tap(x0, y1 - 0.5, x1, y1)
+    block.tap(x0, y0, x1, y0 + 0.5)
+    block.tap(x0, y0 + 0.5, x0 + 0.5, y1 - 0.5)
+    block.tap(x1 - 0.5, y0 + 0.5, x1, y1 - 0.5)
+    block.via(VSS_X - STRAP, y0, VSS_X + STRAP, y0 + 0.5, "met1", "met3")
+    block.rect("met3", VSS_X - STRAP, BOTTOM, VSS_X + STRAP, y0 + 0.5)
+    block.label("vss", "met3", VSS_X, BOTTOM + 0.4)
+
+
+def draw_coupling(block, mim):
+    # bottom-plate strips face outwards; the top plates leave on met4 at the top edge
+    for side, net in ((-1, "tank_p"), (1, "tank_n")):
+        x = side * MIM_X
+        if side < 0:
+            block.place(mim, x, MIM_Y, rotation=180, mirror_x=True)
+        else:
+            block.place(mim, x, MIM_Y)
+        block.rect("met4", x - 1.0, MIM_Y + 6.0, x + 1.0, TOP)
+        block.label(net, "met4", x, TOP - 0.4)
+
+
+def draw_gate_resistors(block, cell):
+    terminals = sorted(shapes(cell, "met1"), key=lambda b: b[0][1])
+    for side in (-1, 1):
+        x = side * (abs(COLUMNS[0]) - GATE_OFFSET)
+        block.place(cell, x, GATE_RES_Y)
+        (bx0, by0), (bx1, by1) = terminals[0]
+        (tx0, ty0), (tx1, ty1) = terminals[1]
+        block.via(x + tx0, GATE_RES_Y + ty0, x + tx1, GATE_RES_Y + ty1, "met1", "met3")
+        block.via(x + bx0, GATE_RES_Y + by0, x + bx1, GATE_RES_Y + by1, "met1", "met2")
+        block.rect("met2", x + bx0, GBIAS_BUS - 0.4, x + bx1, GATE_RES_Y + by1)
+
+    x = abs(COLUMNS[0]) - GATE_OFFSET
+    block.rect("met2", -x - 0.45, GBIAS_BUS - 0.4, x + 0.45, GBIAS_BUS + 0.4)
+
+
+def draw_follower(block, nfet, load):
+    cy = FOLLOWER_Y
+    block.place(nfet, 0.0, cy)
+    sd = strips(nfet)
+    sources, drains = sd[0::2], sd[1::2]
+    left, right, pads = gate_pads(nfet)
+    gate_y = max(b[1] for a, b in pads) - 0.115
+
+    # gate rows to vref
+    for y in (gate_y, -gate_y):
+        block.rect("met1", left, cy + y - 0.115, right, cy + y + 0.115)
+        # the via sits off the row's centre, away from the strip ends
+        point_via(block, VREF_X, cy + y + (0.045 if y > 0 else -0.045), "met1", "met3")
+    block.rect("met3", VREF_X - STRAP, BOTTOM, VREF_X + STRAP, cy + gate_y + 0.2)
+    block.label("vref", "met3", VREF_X, BOTTOM + 0.4)
+
+    # sources and the p-well ring to gbias
+    ring = max(b[0] for a, b in shapes(nfet, "met1")) - 0.245
+    for s in sources:
+        block.via(s - 0.075, cy - 2.4, s + 0.075, cy - 1.6, "met1", "met2")
+    block.rect("met2", -ring - 0.15, cy - 2.4, GBIAS_X + STRAP, cy - 1.6)
+    for side in (-1, 1):
+        block.rect("met2", side * ring - 0.15, cy - 5.945, side * ring + 0.15, cy - 1.6)
+        point_via(block, side * ring, cy - 5.785, "met1", "met2")
+    block.via(GBIAS_X - STRAP, cy - 2.4, GBIAS_X + STRAP, cy - 1.6, "met2", "met3")
+    block.rect("met3", GBIAS_X - STRAP, cy - 2.4, GBIAS_X + STRAP, GBIAS_BUS + 0.4)
+    block.via(GBIAS_X - STRAP, GBIAS_BUS - 0.4, GBIAS_X + STRAP, GBIAS_BUS + 0.4, "met2", "met3")
+    block.label("gbias", "met3", GBIAS_X, cy + 3.0)
+
+    # drains to vdd
+    for d in drains:
+        block.via(d - 0.075, cy + 1.6, d + 0.075, cy + 2.4, "met1", "met2")
+    block.rect("met2", VDD_X - STRAP, cy + 1.6, max(drains) + 0.16, cy + 2.4)
+    block.via(VDD_X - STRAP, cy + 1.6, VDD_X + STRAP, cy + 2.4, "met2", "met3")
+    block.rect("met3", VDD_X - STRAP, BOTTOM, VDD_X + STRAP, cy + 2.4)
+    block.label("vdd", "met3", VDD_X, BOTTOM + 0.4)
+
+    # deep n-well under the p-well, its n-well ring tapped to vdd
+    px, py = PWELL_HALF
+    dx, dy = px + 1.03, py + 1.03
+    block.cell.add(gdstk.rectangle((snap(-dx), snap(cy - dy)), (snap(dx), snap(cy + dy)),
+                                   layer=DNWELL[0], datatype=DNWELL[1]))
+    ox, oy = dx + 0.4, dy + 0.4
+    block.rect("nwell", -ox, cy + py, ox, cy + oy)
+    block.rect("nwell", -ox, cy - oy, ox, cy - py)
+    block.rect("nwell", -ox, cy - py, -px, cy + py)
+    block.rect("nwell", px, cy - py, ox, cy + py)
+    tx, ty = (px + ox) / 2, (py + oy) / 2
+    block.tap(-tx - 0.25, cy + ty - 0.25, tx + 0.25, cy + ty + 0.25, well=True)
+    block.tap(-tx - 0.25, cy - ty - 0.25, tx + 0.25, cy - ty + 0.25, well=True)
+    block.tap(-tx - 0.25, cy - ty + 0.25, -tx + 0.25, cy + ty - 0.25, well=True)
+    block.tap(tx - 0.25, cy - ty + 0.25, tx + 0.25, cy + ty - 0.25, well=True)
+    point_via(block, -tx, cy + 2.0, "met1", "met2")
+
+    # load resistor, gbias at the top and vss at the bottom
+    block.place(load, LOAD_X, cy)
+    (bx0, by0), (bx1, by1) = min(shapes(load, "met1"), key=lambda b: b[0][1])
+    (tx0, ty0), (tx1, ty1) = max(shapes(load, "met1"), key=lambda b: b[0][1])
+    block.via(LOAD_X + tx0, cy + ty0, LOAD_X + tx1, cy + ty1, "met1", "met3")
+    block.rect("met3", GBIAS_X - STRAP, cy + ty1 - 0.6, LOAD_X + tx1, cy + ty1)
+    block.via(LOAD_X + bx0, cy + by0, LOAD_X + bx1, cy + by1, "met1", "met3")
+    block.rect("met3", LOAD_X + bx0, cy + by0, VSS_X + STRAP, cy + by0 + 0.6)
