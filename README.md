@@ -111,6 +111,31 @@ sign-off run, gave these figures against the schematic ones above.
 The I/Q error moved with later divider commits, not with the drawing: the schematic core with its wire
 loads gives 0.214 deg at tt on the same commit.
 
+### Drawn varactor
+
+The varactor is drawn by `layout/varactor.py` and passes `signoff run signoff/varactor.toml` (drc in the
+kit's KLayout deck and Magic, lvs with 38 devices and 6 ports, extraction, and the span row). Each half
+is eight pfet_01v8 of twenty 10 um fingers in one n-well on vtune, ringed by a vss substrate tap, with
+its 17 by 17 um coupling MIM above it. tank_p and tank_n leave at the top edge on met4 with vtune
+between them. The follower sits in its own p-well over a deep n-well, whose n-well ring is tapped to vdd.
+The extraction puts 212 fF from each gate node to vtune.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| varactor_span, 0.4 to 1.4 V, between tank_p and tank_n (fF) | at least 10.05 | 26.9 | 38.4 | 16.9 |
+
+Single `signoff sim` runs with every core block extracted gave:
+
+| Row | Corner | Limit | Figure |
+|---|---|---|---|
+| varactor_reach (MHz) | ss_hot, ff_cold | at least 0 | 35.9, 38.7 |
+| varactor_reach_fast_hot (MHz) | ff_cold at 1.62 V, 105 C | at least 0 | 14.0 |
+| device_stress (V) | tt, ff_cold | at most 1.98 | 1.80, 1.98 |
+| varactor_oxide (V) | tt, ff_cold | at most 1.98 | 1.14, 1.16 |
+| startup_margin | ss_hot | at least 2 | 2.23 |
+| band_2g400, band_2g4835 (MHz) | tt | at least 0 | 17.29, -21.95, unmet |
+| tuning_port_settling, vstep 0.9 V (ns) | tt | at most 75 | 26.2 |
+
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
 
