@@ -47,11 +47,12 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
+BLOCKS := vco_core cap_array quad_divider varactor
+
 signoff: build
-	signoff run signoff/varactor.toml
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 	signoff run $(CROSSINGS)
-	signoff run signoff/quad_divider.toml
 
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
