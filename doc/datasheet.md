@@ -6,7 +6,10 @@ range that the PLL drives. At power-on and on every `cal_start` edge the band se
 code whose frequency at 0.9 V is still at or above the target plus a drift allowance, so the loop
 always settles by raising the control voltage.
 
-All figures here come from the schematic with estimated wire loads. No layout has been extracted yet.
+The tank's four blocks (vco_core, varactor, cap_array and quad_divider) are drawn and every bench
+simulates their capacitance-only extraction. The rest of the macro is on the schematic with estimated
+wire loads. The table under Electrical characteristics is older and comes from the schematic; the
+README's results table gives the figures of the drawn core from its clean-clone run.
 
 ## Pins
 
@@ -91,6 +94,21 @@ step's charge and the series resistance from its first moment, less the source's
 We design the loop filter for 10 pF behind 1.6 kohm, a pole near 10 MHz. At ff_cold and 0.9 V the
 step moves the VCO by only 2.1 MHz, and the charge's first moment is too small to give a resistance.
 The settling row holds 90 percent of the frequency change within 75 ns at every corner.
+
+## Layout
+
+The drawn blocks come from `layout/draw.py` (`make gds`), which places the kit's devices from Magic's
+generators and wires them by hand. The pictures are made by `make layout-plots`.
+
+| Block | Matching | Picture |
+|---|---|---|
+| vco_core | pair as a cross quad, tail mirror in a 3 by 3 array with the diode in the centre | ![vco_core](plots/layout_vco_core.png) |
+| varactor | halves mirrored about the centre line, n-well on vtune, follower in a deep n-well | ![varactor](plots/layout_varactor.png) |
+| cap_array | 15 units in a row between two dummies, bits in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 | ![cap_array](plots/layout_cap_array.png) |
+| quad_divider | every pair of both latches as A B B A units | ![quad_divider](plots/layout_quad_divider.png) |
+
+Each block has a configuration of its own (`signoff/BLOCK.toml`) that runs drc, lvs, extraction and
+one row on that block alone.
 
 ## Band search
 
