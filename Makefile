@@ -47,10 +47,8 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-BLOCKS := vco_core cap_array quad_divider varactor
-
 signoff: build
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 	signoff run $(CROSSINGS)
 

@@ -65,15 +65,41 @@ class Devices:
         self.cache = {}
 
     def get(self, device, name, **params):
+        """A device from the generator's own PCell entry, which validates the sizes."""
         key = (device, tuple(sorted(params.items())))
         if key in self.cache:
             return self.cache[key]
+        cells = self._magic(device, name, params, f"magic::gencell sky130::sky130_fd_pr__{device} device {{*}}$p")
+
+        # The wrapper holds one reference; keep the generated cell under our own name.
+        wrapper = cells[name]
+        if len(wrapper.references) != 1:
+            sys.exit(f"unexpected generator output for {name}")
+        cell = wrapper.references[0].cell
+        cell.name = name
+        self.library.add(cell)
+        self.cache[key] = cell
+        return cell
+
+    def drawn(self, device, name, **params):
+        """A device from the generator's draw step alone, which keeps sizes that the PCell entry
+        would reset (res_high_po of a width other than the five listed ones)."""
+        key = ("drawn", device, tuple(sorted(params.items())))
+        if key in self.cache:
+            return self.cache[key]
+        cell = self._magic(device, name, params, f"sky130::sky130_fd_pr__{device}_draw $p")[name]
+        self.library.add(cell)
+        self.cache[key] = cell
+        return cell
+
+    def _magic(self, device, name, params, command):
+        """Runs one generator command in cell name with the device's defaults and params set."""
         settings = "\n".join(f"dict set p {k} {v}" for k, v in params.items())
         script = f"""load {name}
 box 0um 0um 0um 0um
 set p [sky130::sky130_fd_pr__{device}_defaults]
 {settings}
-magic::gencell sky130::sky130_fd_pr__{device} device {{*}}$p
+{command}
 gds write {name}.gds
 quit -noprompt
 """
@@ -86,17 +112,7 @@ quit -noprompt
         gds = self.workdir / f"{name}.gds"
         if run.returncode != 0 or not gds.exists():
             sys.exit(f"magic could not generate {device} {params}:\n{run.stdout}\n{run.stderr}")
-
-        # The wrapper holds one reference; keep the generated cell under our own name.
-        source = gdstk.read_gds(str(gds))
-        wrapper = next(c for c in source.cells if c.name == name)
-        if len(wrapper.references) != 1:
-            sys.exit(f"unexpected generator output for {name}")
-        cell = wrapper.references[0].cell
-        cell.name = name
-        self.library.add(cell)
-        self.cache[key] = cell
-        return cell
+        return {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
 
 
 def shapes(cell, layer):

@@ -35,9 +35,9 @@ class Router:
         self.block.via(x - TRUNK_WIDTH / 2, y - half, x + TRUNK_WIDTH / 2, y + half, "met2", "met3")
         self.reach[net].append(y)
 
-    def finish(self, extend=None):
+    def finish(self):
         for net, x in self.trunks.items():
-            ys = self.reach[net] + (extend or {}).get(net, [])
+            ys = self.reach[net]
             if ys:
                 self.block.rect("met3", x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
 
@@ -141,14 +141,10 @@ def draw(block, devices):
     # TRUNKS
     # Supplies, bias and each latch's own source nodes on the left, the outputs and clocks on the
     # right. The two latches lie one above the other, so their source nodes share a trunk position.
-    left = ["vss", "vdd", "sense", "regen", "ib"]
+    left = [("vss",), ("vdd",), ("master_sense", "slave_sense"), ("master_regen", "slave_regen"), ("ib",)]
     right = ["ip", "qp", "in", "qn", "clock_p", "clock_n"]
-    trunks = {net: -ROW_HALF - 1.0 - k * TRUNK_PITCH for k, net in enumerate(left)}
+    trunks = {net: -ROW_HALF - 1.0 - k * TRUNK_PITCH for k, nets in enumerate(left) for net in nets}
     trunks.update({net: ROW_HALF + 1.0 + k * TRUNK_PITCH for k, net in enumerate(right)})
-    for latch_name in ("master", "slave"):
-        for node in ("sense", "regen"):
-            trunks[f"{latch_name}_{node}"] = trunks[node]
-    del trunks["sense"], trunks["regen"]
     router = Router(block, trunks)
 
     # CLOCK BIAS

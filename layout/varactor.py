@@ -1,11 +1,8 @@
 """Draws the varactor: two mirrored pMOS halves with their coupling MIMs, gate resistors and the follower."""
 
-import subprocess
-import sys
-
 import gdstk
 
-from draw import MAGICRC, shapes, snap
+from draw import shapes, snap
 
 DNWELL = (64, 18)
 
@@ -37,40 +34,12 @@ BOTTOM = -84.0
 PWELL_HALF = (6.8, 7.2)
 
 
-def straight_resistor(devices, name, w, l):
-    """A one-segment res_high_po of any width; the kit's generators only draw the five listed widths."""
-    key = ("res_high_po", w, l)
-    if key in devices.cache:
-        return devices.cache[key]
-    script = f"""load {name}
-box 0um 0um 0um 0um
-set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-dict set p w {w}
-dict set p l {l}
-dict set p guard 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw $p
-gds write {name}.gds
-quit -noprompt
-"""
-    tcl = devices.workdir / f"{name}.tcl"
-    tcl.write_text(script)
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
-                         cwd=devices.workdir, capture_output=True, text=True, timeout=300)
-    gds = devices.workdir / f"{name}.gds"
-    if run.returncode != 0 or not gds.exists():
-        sys.exit(f"magic could not draw res_high_po w={w} l={l}:\n{run.stdout}\n{run.stderr}")
-    cell = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == name)
-    devices.library.add(cell)
-    devices.cache[key] = cell
-    return cell
-
-
 def draw(block, devices):
     pfet = devices.get("pfet_01v8", "varactor_unit", w=10, l=0.5, nf=20, guard=1, viagb=100, viagt=100)
     nfet = devices.get("nfet_01v8", "varactor_follower", w=10, l=0.15, nf=20, guard=1, viagb=100, viagt=100)
     mim = devices.get("cap_mim_m3_1", "varactor_couple", w=17, l=17)
-    gate_res = straight_resistor(devices, "varactor_gate_res", 1.0, 3.5)
-    load_res = straight_resistor(devices, "varactor_load", 2.0, 12)
+    gate_res = devices.drawn("res_high_po_0p35", "varactor_gate_res", w=1.0, l=3.5, guard=0)
+    load_res = devices.drawn("res_high_po_0p35", "varactor_load", w=2.0, l=12, guard=0)
 
     draw_array(block, pfet)
     draw_coupling(block, mim)
