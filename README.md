@@ -27,31 +27,38 @@ binary-searches the code.
 The tank's four blocks (vco_core, varactor, cap_array and quad_divider) are drawn by `layout/draw.py`,
 and each passes its own configuration (`signoff/BLOCK.toml`: drc in the kit's KLayout deck and Magic,
 lvs in netgen, extraction and one row). Every bench of `signoff/lo.toml` and `signoff/crossings.toml`
-simulates their capacitance-only extraction; the rest of the macro is on the schematic with estimated
-wire loads (0.15 fF/um, `cells/wire.spice`). The figures below are single `signoff sim` runs on commit
-44147ed or the commits just before it, with all four blocks extracted unless a line says otherwise.
-They are not from a clean-clone sign-off run, because the clean-clone run of that commit had not ended
-when this table was written (see Sign-off). The phase-noise rows are estimates from .noise at the DC
-point with the tank equation, not a periodic noise analysis.
+simulates their capacitance-only extraction (the decks include "extracted by Magic" for the four
+blocks, although signoff's values.csv labels the figures of a models configuration "schematic"). The
+rest of the macro is on the schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`).
+
+The figures below were printed by `.ci/run` on a clean clone of commit 44147ed with an empty HOME and
+CI=true, and are read from `build/signoff/lo/spec/values.csv` of that run. The four block
+configurations and `signoff/crossings.toml` ended SIGNOFF PASS, and `signoff/lo.toml` ended SIGNOFF
+FAIL: divider_range missed at ss_hot, and the macro bench timed out, so those rows were added to
+`signoff/pending` afterwards. The run took 72 minutes on 8 cores (spec check of lo.toml 63 minutes,
+its faults 31 s, crossings spec 403 s), far above the 30-minute aim. Later commits change the pending
+list, documents and the layout script's structure (the GDS it writes has the same geometry). The
+phase-noise rows are estimates from .noise at the DC point with the tank equation, not a periodic
+noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 19.57 | 36.69 | 20.94 | 6.38 |
+| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 19.57 | 36.69 | 20.93 | 6.38 |
 | band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 26.56 | 13.97 | 11.79 | 6.02 |
-| startup_margin, code 15, 1.4 V | at least 2 | | 2.23 | | |
-| varactor_reach (MHz) | at least 0 | | 35.9 | | 38.7 |
-| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 14.0 |
-| device_stress (V) | at most 1.98 | 1.80 | | | 1.98 |
-| varactor_oxide, gate to well (V) | at most 1.98 | 1.14 | | | 1.16 |
-| tuning_port_settling, 0.9 V (ns) | at most 75 | 26.2 | | | |
-
-The band rows were run after the band-offset MIMs were removed and the inductor model set to 0.96 nH;
-the reach, stress, oxide, start-up and tuning-port figures come from the varactor's drawing branch,
-before that change (`doc/failures/band-after-extraction.md`). The first divider, extracted with the
-other blocks on the schematic, divided at every CI corner and at every crossing of the crossings
-configuration (ratio 2 at 4.6, 4.85 and 5.1 GHz, I swing at least 0.42 V), and the quadrature bench
-gave 0.267 deg at tt with 30 mismatch samples from -2.08 to 1.50 deg (mean and 3 sigma). The array's
-own row gives 26.68 fF a step at tt and the divider's own row ratio 2 at 4.6 and 5.1 GHz.
+| startup_margin, code 15, 1.4 V | at least 2 | | 2.27 | | |
+| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 2 | 2 to 2.364, unmet | 2 | 2 |
+| divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | 1.999 to 2.001 | | | | 2 |
+| iq_error (deg) | within 3 | -0.509 | -0.977 | -0.690 | -0.146 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -3.19 to 1.97 | | | |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -114.9 | -112.8 | -113.4 | -115.0 |
+| varactor_reach (MHz) | at least 0 | 49.76 | 37.92 | 83.80 | 36.81 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 12.80 |
+| device_stress, peak device voltage (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
+| device_stress_fast_hot and _slow_high_supply (V) | at most 1.98 | | | 1.98 | 1.62, 1.98 |
+| varactor_oxide, gate to well (V) | at most 1.98 | 1.141 | 1.123 | 1.232 | 1.159 |
+| tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 26.3 to 43.2 | 32.4 to 49.3 | 34.4 to 43.5 | 31.0 to 36.3 |
+| supply_power, macro_typical, macro_corners | | bench timed out after 30 minutes, unmet | | | |
+| logic_bench, logic_reset | 0 | 0 | | | |
 
 The 300-sample mismatch record (`runs/iq_mismatch_300.md`, `make record-mismatch`) ran on commit
 cba275e, the schematic before the drawn core and the varactor change: mean +0.209 deg, sigma 0.619 deg,
