@@ -6,13 +6,13 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: all build venv gmid gds layout-plots test signoff bench-% record-gate-dc record-power-up record-crossings \
+.PHONY: all build venv gmid gds netlists layout layout-plots test signoff bench-% record-gate-dc record-power-up record-crossings \
 	record-settling record-mismatch datasheet clean
 
 all: build
 
 # BUILD
-build: venv gmid cosim gds
+build: venv gmid cosim layout
 
 venv: $(VENV)/installed
 
@@ -36,6 +36,16 @@ gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py | venv
 	$(PYTHON) layout/draw.py --out build/gds $*
+
+# Benches simulate Magic's capacitance-only extraction with its parallel fingers
+# reduced to one instance a group, which runs the loaded tank about twice as fast.
+netlists: $(foreach cell,$(DRAWN),build/netlist/$(cell).spice)
+
+build/netlist/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml tools/reduce_netlist.py | venv
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/reduce_netlist.py build/extracted/$*.spice $@
+
+layout: gds netlists
 
 # Pictures of the drawn blocks for the datasheet; needs a Python with KLayout's module.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

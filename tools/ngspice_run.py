@@ -115,16 +115,25 @@ def spice_options():
         return tomllib.load(handle).get("spice", {}).get("options", "")
 
 
+def drawn_netlists():
+    """Drawn blocks simulate the netlist that the sign-off configuration gives them."""
+    with open(CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    return {cell["name"]: ROOT / cell["extracted"].replace("{cell}", cell["name"])
+            for cell in config.get("cell", []) if cell.get("extracted")}
+
+
 def header(corner, cells):
-    """The signoff model header and options, then the cells' own files."""
+    """The signoff model header and options, then the cells' own files or drawn netlists."""
     lines = [kit.header(corner).rstrip("\n")]
     options = spice_options()
     if options:
         lines.append(f".option {options}")
+    netlists = drawn_netlists()
     for cell in cells:
-        path = CELLS / f"{cell}.spice"
+        path = netlists.get(cell, CELLS / f"{cell}.spice")
         if not path.is_file():
-            raise RunError(f"{path}: no such cell")
+            raise RunError(f"{path}: no such cell (a drawn block's netlist comes from make layout)")
         lines.append(f".include {path}")
     return "\n".join(lines) + "\n"
 

@@ -77,7 +77,8 @@ def cell(text):
 
 def write_record(path, benches, corners, results, command):
     lines = ["# Crossings", "",
-             "We ran each block's shortest bench on the schematic with estimated wire loads at every crossing "
+             "We ran each block's shortest bench, with the drawn blocks from the netlists of their layout (make layout) "
+             "and the rest from the schematic with estimated wire loads, at every crossing "
              "that the specification's ranges allow, one `signoff sim` run a bench and crossing, made by "
              f"`make {TARGET}` (`{command}`). The crossings are the corners of the sweep configuration below. "
              "Rows are the sign-off rows of each bench, judged at the crossing. Runs that did not finish "

@@ -24,7 +24,6 @@ WINDOW = 200e-9
 EARLY = 0.5e-6
 SEARCH = 3.0e-6  # first search window after reset
 
-GATE_BIAS = 0.0
 GATE_LIMIT = 20e-3
 DRIFT_LIMIT = 10e6  # drift allowed after calibration
 
@@ -33,6 +32,7 @@ COLUMNS = {
     "tank_n": "v(tank_n)",
     "gate_p": "v(xvar.gate_p)",
     "gate_n": "v(xvar.gate_n)",
+    "bias": "v(xvar.gbias)",
 }
 
 
@@ -59,6 +59,7 @@ def window_figures(folder, name, start, stop):
     return {
         "gate_p": ngspice_run.time_average(time, waves["gate_p"]),
         "gate_n": ngspice_run.time_average(time, waves["gate_n"]),
+        "bias": ngspice_run.time_average(time, waves["bias"]),
         "gate_swing": float(max(np.ptp(waves["gate_p"]), np.ptp(waves["gate_n"]))) / 2,
         "frequency": measure.frequency(time, differential),
         "amplitude": float(np.ptp(differential)) / 2,
@@ -88,13 +89,13 @@ def write_record(path, stop, results, errors, command):
     lines = ["# Varactor gate DC at code 0", ""]
     made_by = f"`make {TARGET}`" if stop == STOP else f"`{command}`, the script of `make {TARGET}` with a shorter stop"
     lines.append(
-        "We simulated the schematic with estimated wire loads of tank_inductor, vco_core, varactor, cap_array "
-        "and quad_divider, with 20 fF on each divider output for the buffers' inputs, at code 0 and vtune 0.9 V. "
+        "We simulated vco_core, varactor, cap_array and quad_divider from the netlists of their drawn layout "
+        "(make layout) and tank_inductor from its schematic, with 20 fF on each divider output for the buffers' inputs, at code 0 and vtune 0.9 V. "
         f"The tail and divider currents are 50 uA sources. Each corner is one {microseconds(stop)} transient "
         f"from the operating point and a 50 fC kick, with a {MAX_STEP * 1e12:g} ps maximum step, made by {made_by}. "
         f"Figures are time averages and peaks over {WINDOW * 1e9:g} ns windows from {microseconds(EARLY)}, "
         f"from {microseconds(SEARCH)} (the first search window after reset) and at the end of the run. "
-        f"The gate DC must stay within {GATE_LIMIT * 1e3:g} mV of its {GATE_BIAS:g} V bias at the end, and "
+        f"The gate DC must stay within {GATE_LIMIT * 1e3:g} mV of the follower's output (gbias) at the end, and "
         f"the frequency must move by at most {DRIFT_LIMIT / 1e6:g} MHz from the first search window to the end.")
     if stop != STOP:
         lines += ["", f"The plan asks for {microseconds(STOP)}. This record stops at {microseconds(stop)}, "
@@ -105,18 +106,18 @@ def write_record(path, stop, results, errors, command):
                           f"{longest * STOP / stop / 60:.0f} CPU minutes at the slowest corner.")
     lines.append("")
 
-    lines += ["| Corner | gate_p early (mV) | gate_n early (mV) | gate_p end (mV) | gate_n end (mV) "
+    lines += ["| Corner | gate_p early (mV) | gate_n early (mV) | gate_p end (mV) | gate_n end (mV) | gbias end (mV) "
               f"| Gate swing end (V peak) | Gate DC within {GATE_LIMIT * 1e3:g} mV |",
-              "|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         if corner not in results:
-            lines.append(f"| {corner} | | | | | | failed to run |")
+            lines.append(f"| {corner} | | | | | | | failed to run |")
             continue
         early, late = results[corner]["early"], results[corner]["late"]
-        worst = max(abs(late["gate_p"] - GATE_BIAS), abs(late["gate_n"] - GATE_BIAS))
+        worst = max(abs(late["gate_p"] - late["bias"]), abs(late["gate_n"] - late["bias"]))
         verdict = "met" if worst <= GATE_LIMIT else f"missed ({worst * 1e3:.1f} mV)"
         lines.append(f"| {corner} | {early['gate_p'] * 1e3:.2f} | {early['gate_n'] * 1e3:.2f} "
-                     f"| {late['gate_p'] * 1e3:.2f} | {late['gate_n'] * 1e3:.2f} | {late['gate_swing']:.3f} "
+                     f"| {late['gate_p'] * 1e3:.2f} | {late['gate_n'] * 1e3:.2f} | {late['bias'] * 1e3:.2f} | {late['gate_swing']:.3f} "
                      f"| {verdict} |")
     lines.append("")
 
@@ -175,7 +176,7 @@ def main():
 
     write_record(args.out, args.stop, results, errors, command)
     missed = [corner for corner, result in results.items()
-              if max(abs(result["late"]["gate_p"] - GATE_BIAS), abs(result["late"]["gate_n"] - GATE_BIAS)) > GATE_LIMIT
+              if max(abs(result["late"]["gate_p"] - result["late"]["bias"]), abs(result["late"]["gate_n"] - result["late"]["bias"])) > GATE_LIMIT
               or abs(result["late"]["frequency"] - result["search"]["frequency"]) > DRIFT_LIMIT]
     print(f"wrote {args.out}")
     if errors:

@@ -39,10 +39,27 @@ MULTIPLIER = re.compile(r"\sm\s*=", re.IGNORECASE)
 
 
 def drawn_blocks():
-    """Blocks that the benches simulate from their extraction, by their layout key."""
+    """Blocks that the benches simulate from their extraction, with the netlist that each gives."""
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
-    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return {cell["name"]: cell.get("extracted", "").replace("{cell}", cell["name"])
+            for cell in config.get("cell", []) if cell.get("layout")}
+
+
+def unscaled_groups(drawn):
+    """Instances of the drawn netlists whose m is not matched by mult, so their draw is not averaged."""
+    found = []
+    for name, netlist in drawn.items():
+        if not netlist:
+            continue
+        path = ROOT / netlist
+        if not path.is_file():
+            sys.exit(f"{path}: no netlist; run make layout")
+        for line in path.read_text().splitlines():
+            fields = dict(item.split("=", 1) for item in line.split()[1:] if "=" in item)
+            if line[:1].lower() == "x" and fields.get("m", "1") != fields.get("mult", "1"):
+                found.append(f"{name}: {line.split()[0]}")
+    return found
 
 
 def multiplied_instances():
@@ -63,7 +80,7 @@ def commit():
 
 # RECORD
 
-def write_record(path, values, missing, samples, command, drawn, multiplied):
+def write_record(path, values, missing, samples, command, drawn, multiplied, unscaled):
     errors = np.array([value for _, value in values])
     worst_sample, worst = max(values, key=lambda item: abs(item[1]))
     mean, sigma = float(errors.mean()), float(errors.std(ddof=1))
@@ -73,13 +90,18 @@ def write_record(path, values, missing, samples, command, drawn, multiplied):
         "We ran the quadrature bench (VCO core, quadrature divider and buffers at the 100 fF loads, code 8, "
         f"0.9 V) at tt, {samples} fixed-seed mismatch samples (seeds 1 to {samples}), made by "
         f"`make {TARGET}` (`{command}`) on commit {commit()}. "
-        + (f"The drawn blocks ({', '.join(drawn)}) are simulated from their capacitance-only extraction, "
+        + (f"The drawn blocks ({', '.join(drawn)}) are simulated from Magic's capacitance-only extraction, "
            "and the rest from the schematic with estimated wire loads. " if drawn else
            "Every block is simulated from the schematic with estimated wire loads. ")
         + "Every MOS, cap_mim_m3_1 and res_high_po instance carries its own mismatch draw in the kit's "
         "models. "
-        + ("A scan of cells/*.spice found no instance with m=, so no matched device shares a draw." if not multiplied
-           else f"Instances with m= (one shared draw each): {', '.join(multiplied)}."), "",
+        + ("A scan of cells/*.spice found no instance with m=, so no matched device shares a draw. " if not multiplied
+           else f"Instances with m= (one shared draw each): {', '.join(multiplied)}. ")
+        + ("In the drawn blocks' netlists, the parallel fingers of each device are one instance with m and mult "
+           "(tools/reduce_netlist.py). The kit's mismatch term divides by sqrt(l w mult), so each such instance "
+           "draws the averaged mismatch of its fingers, and the two halves of a matched pair are separate "
+           "instances with their own draws. " if drawn and not unscaled else "")
+        + (f"Instances with m but no matching mult: {', '.join(unscaled)}." if unscaled else ""), "",
         "| Quantity | Value |", "|---|---|",
         f"| Samples read | {len(values)} of {samples} |",
         f"| Mean (deg) | {mean:+.3f} |",
@@ -110,7 +132,9 @@ def main():
     values, missing = sample_errors(args.work, args.samples)
     if not values:
         sys.exit(f"no sample gave a phase error (signoff sim exit {run.returncode})")
-    write_record(args.out, values, missing, args.samples, command, drawn_blocks(), multiplied_instances())
+    drawn = drawn_blocks()
+    write_record(args.out, values, missing, args.samples, command, list(drawn), multiplied_instances(),
+                 unscaled_groups(drawn))
     print(f"wrote {args.out}")
     if missing or run.returncode != 0:
         sys.exit(1)

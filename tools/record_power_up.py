@@ -29,7 +29,6 @@ VREF_CAL = 0.9
 VCTRL = 0.6
 GATE_TOLERANCE = 0.01
 VTUNE_TOLERANCE = 5e-3
-GATE_BIAS = 0.0
 GATE_LIMIT = 20e-3
 START_FRACTION = 0.1
 AMPLITUDE_TOLERANCE = 0.02
@@ -47,6 +46,7 @@ WINDOW_VECTORS = {
     "tank_n": "v(tank_n)",
     "gate_p": "v(xvar.gate_p)",
     "gate_n": "v(xvar.gate_n)",
+    "bias": "v(xvar.gbias)",
 }
 UNMEASURED = 1e30
 
@@ -179,6 +179,7 @@ def figures(folder, stop):
         "vtune_settled": settled_after(time, segments["vtune"], VREF_CAL, VTUNE_TOLERANCE),
         "gate_p": ngspice_run.time_average(window_time, waves["gate_p"]),
         "gate_n": ngspice_run.time_average(window_time, waves["gate_n"]),
+        "bias": ngspice_run.time_average(window_time, waves["bias"]),
         "oscillation_start": float(time[above[0]]) if above.size else None,
         "amplitude_settled": settled_after(time, amplitude, final_amplitude, AMPLITUDE_TOLERANCE * final_amplitude),
         "amplitude": final_amplitude,
@@ -201,7 +202,7 @@ def by_first_window(seconds):
 
 
 def criteria(result):
-    gate_dc = max(abs(result["gate_p"] - GATE_BIAS), abs(result["gate_n"] - GATE_BIAS))
+    gate_dc = max(abs(result["gate_p"] - result["bias"]), abs(result["gate_n"] - result["bias"]))
     return {
         "bias": result["gate_settled"] is not None and result["gate_settled"] <= FIRST_WINDOW,
         "hold": result["vtune_settled"] is not None and result["vtune_settled"] <= FIRST_WINDOW,
@@ -214,8 +215,8 @@ def write_record(path, corner, stop, result, error, command):
     corner_table = kit.corners()[corner]
     made_by = f"`make {TARGET}`" if stop == STOP else f"`{command}`, the script of `make {TARGET}` with another stop"
     lines = [f"# Power-up at {corner}", "",
-             "We simulated the schematic with estimated wire loads of bias, vctrl_mux, vco_core, varactor, cap_array, "
-             "tank_inductor and quad_divider, with 20 fF on each divider output for the buffers' inputs, "
+             "We simulated vco_core, varactor, cap_array and quad_divider from the netlists of their drawn layout "
+             "(make layout) and bias, vctrl_mux and tank_inductor from their schematic, with 20 fF on each divider output for the buffers' inputs, "
              f"at {corner} ({corner_table['vdd']} V, {corner_table['temp']} C). "
              f"The supply ramps from 0 to {corner_table['vdd']} V in {RAMP * 1e6:g} us through {SOURCE_RESISTANCE:g} ohm, "
              "and the 50 uA reference, vref_cal and vctrl come up with it. "
@@ -228,7 +229,7 @@ def write_record(path, corner, stop, result, error, command):
              f"{FIRST_WINDOW * 1e6:g} us (96 reference cycles later). The tail-mirror gate must be within "
              f"{GATE_TOLERANCE * 100:g}% of its final value, vtune within {VTUNE_TOLERANCE * 1e3:g} mV of "
              f"{VREF_CAL} V and the oscillation within {AMPLITUDE_TOLERANCE * 100:g}% of its final amplitude by then, "
-             f"and the varactor gate DC within {GATE_LIMIT * 1e3:g} mV of its {GATE_BIAS:g} V bias at the end. "
+             f"and the varactor gate DC within {GATE_LIMIT * 1e3:g} mV of the follower's output (gbias) at the end. "
              f"Settling times come from {SEGMENT * 1e9:g} ns segment averages, final values from the last "
              f"{WINDOW * 1e9:g} ns.",
              ""]
@@ -240,7 +241,7 @@ def write_record(path, corner, stop, result, error, command):
 
     met = criteria(result)
     verdict = {True: "met", False: "missed"}
-    gate_dc = max(abs(result["gate_p"] - GATE_BIAS), abs(result["gate_n"] - GATE_BIAS))
+    gate_dc = max(abs(result["gate_p"] - result["bias"]), abs(result["gate_n"] - result["bias"]))
     lines += ["| Quantity | Value | Criterion |", "|---|---|---|",
               f"| vdd at the end | {result['vdd_final']:.4f} V | |",
               f"| Tail-mirror gate, final | {result['gate_final']:.4f} V | |",
@@ -256,6 +257,7 @@ def write_record(path, corner, stop, result, error, command):
               f"| Final frequency at the VCO | {result['frequency'] / 1e9:.5f} GHz | |",
               f"| Varactor gate_p DC, end | {result['gate_p'] * 1e3:.2f} mV | {verdict[met['gate_dc']]} |",
               f"| Varactor gate_n DC, end | {result['gate_n'] * 1e3:.2f} mV | {verdict[met['gate_dc']]} |",
+              f"| Gate bias (gbias), end | {result['bias'] * 1e3:.2f} mV | |",
               "",
               f"The worst gate DC is {gate_dc * 1e3:.2f} mV from its bias. The run took "
               f"{result['cpu_seconds'] / 60:.1f} CPU minutes.", ""]

@@ -86,8 +86,8 @@ def ns(seconds):
 def write_record(path, results, errors, command):
     lines = [
         "# VCO settling", "",
-        "We simulated the schematic with estimated wire loads of tank_inductor, vco_core, varactor, cap_array and "
-        "quad_divider, with 20 fF on each divider output for the buffers' inputs, at vtune "
+        "We simulated vco_core, varactor, cap_array and quad_divider from the netlists of their drawn layout "
+        "(make layout) and tank_inductor from its schematic, with 20 fF on each divider output for the buffers' inputs, at vtune "
         f"{VTUNE:g} V. The tail and divider currents are 50 uA sources and the code bits come through 1 kohm "
         f"with {EDGE * 1e12:g} ps edges. Each run starts from the operating point with a 50 fC kick at the code "
         f"under test, leaves it for its partner code at {ns(LEAVE)} and comes back at {ns(RETURN)}. It lasts "
