@@ -15,16 +15,17 @@ xbias_p ib clock_p vss sky130_fd_pr__res_high_po w=0.35 l=40   ; 40 kohm, corner
 xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=40   ; matched to bias_p
 
 * MASTER AND SLAVE
-* Loads 1.5 um by 4 um (1128 ohm at tt, 937 at res low and cold, 1340 at
-* ff_hot_high): with 1.5 by 2 (695 ohm) the hold loop gain, gm of a latch device
-* times R with the drains' gds, was 0.78 to 0.84 at the hot low-resistance
-* crossings (1.01 at tt), so the latch never regenerated and the chain stopped
-* there once the first divider divided. Now 1.12 at ff_1v62_hot, 1.47 at tt;
-* the current is unchanged (0.29 mA a clocked device at tt), R times C is 68 to
-* 118 ps against 84 to 89 fF an output, and the output swings 0.62 to 1.44 V.
-* 1.5 by 3 still stops at ff_1v62_hot.
-xmaster slave_n slave_p clock_p clock_n outp outn vdd vss cml_latch scale=0.5 load_width=1.5 load_length=4
-xslave outp outn clock_n clock_p slave_p slave_n vdd vss cml_latch scale=0.5 load_width=1.5 load_length=4
+* Loads 1.5 um by 6 um (1561 ohm at tt, 1312 at ff_cold, 1400 at ff 1.62 V
+* 105 C res low, 1834 at ss_hot). With 1.5 by 4 (1128 ohm at tt) the latch did
+* not hold at ff, 1.62 V, 105 C, res low once the first divider was extracted:
+* its I swing there is 0.46 V, the clock at the gates 0.31 V, and each output
+* shrank to 0.38 V peak-to-peak with a zero crossing every 0.67 I periods, so
+* the chain divided by 14.3 and 10.2 instead of 16. The 5 um load already held
+* there. The clocked current is unchanged, R times C rises to about 134 ps at
+* tt and 163 ps at ss_hot, and the output swings 0.49 to 1.58 V at ss_cold and
+* 0.79 to 1.59 V at ff 1.62 V 105 C.
+xmaster slave_n slave_p clock_p clock_n outp outn vdd vss cml_latch scale=0.5 load_width=1.5 load_length=6
+xslave outp outn clock_n clock_p slave_p slave_n vdd vss cml_latch scale=0.5 load_width=1.5 load_length=6
 
 * WIRES
 xw_clock_p clock_p vss wire len=20

@@ -198,3 +198,12 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - A patch to the layout script crosses them, and lvs catches it.
      - fault ``array_gate_lines_swapped`` of the ``cap_array`` configuration; the start-up fault now
        draws the mirror diode with ten fingers (``diode_fingers``)
+   * - 25
+     - With the first divider extracted, the counter clock came out 14.28 and 10.23 times the input
+       period at 4.6 and 4.85 GHz at ff, 1.62 V, 105 C, res and cap low, instead of 16, and no row
+       judged it. The second divider's latch did not hold with 0.31 V of clock at its gates.
+     - major
+     - Second divider loads 1.5 by 6 um instead of 1.5 by 4 um, with the clocked devices, coupling and
+       bias unchanged (``second-divider-fast-hot-hold`` in the failure notes).
+     - rows ``counter_clock_ratio`` (every corner) and ``counter_clock_ratio_fast_hot`` (ff_cold at
+       105 C, 1.62 and 1.98 V)
