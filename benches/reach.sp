@@ -27,10 +27,10 @@ set resultplot = $curplot
 * calibration) plus the settling bound.
 * The points are read within 8.5 ns of the kick, before the slow nodes have
 * settled, so the need adds the largest early error of the settling record
-* (make record-settling). With the varactor's follower bias the largest is
-* 10.29 MHz at ff_cold, code 8, against 7.52 MHz before.
+* (make record-settling). On the drawn blocks' netlists the largest is
+* 12.12 MHz at ff_cold, code 0.
 let target = 4.812e9
-let settle_bound_mhz = 10.3
+let settle_bound_mhz = 12.2
 let stage = 0
 let step = 8
 let code = 0
