@@ -6,18 +6,22 @@
 * second carries estimated loads on its own nets.
 *
 * Speed of the first divider (scale 1, in quad_divider with its real loads):
-* each output node carries about 218 fF at tt (196 to 223 fF over corners),
-* so R times C is 160 ps at tt and 120 to 193 ps over corners and crossings.
-* With no input the pair of latches runs at 2.46 GHz at the output at tt
-* (2.09 to 3.04 GHz over corners and crossings), twice that being 4.2 to
-* 6.1 GHz, so the 4.6 to 5.1 GHz clock sits beside the sensitivity minimum
-* everywhere. The old 460 ohm and 0.75 mA ran at 3.2 to 4.7 GHz (6.4 to
-* 9.3 GHz at the input), and the window sat on the low skirt.
+* the drawn sense and latch pairs share each output drain between two fingers,
+* and each output carries 23 to 24 fF of wiring. With no input, in the divider
+* bench on the extraction, the pair of latches runs at 2.27 GHz at the output
+* at tt (1.95 GHz at ss_hot, 2.84 GHz at ff_cold), twice that being 3.9 to
+* 5.7 GHz, so the 4.6 to 5.1 GHz clock sits beside the sensitivity minimum
+* everywhere. With a drain of its own on every finger the top of the window
+* fell below 5.1 GHz at ss_hot. The old 460 ohm and 0.75 mA ran at 3.2 to
+* 4.7 GHz (6.4 to 9.3 GHz at the input), and the window sat on the low skirt.
 .subckt cml_latch dp dn track hold qp qn vdd vss scale=1 load_width=2.85 load_length=5.15
 
 * Devices are single-finger in the netlist with the junctions of a four-finger
 * layout. With nf the kit picks its bin by total width and then scales each
-* finger outside it (u0 goes negative at 6.5 um, nf=4).
+* finger outside it (u0 goes negative at 6.5 um, nf=4). The drawing has the
+* sense and latch pairs as 6 um and 4 um fingers about shared drains, and the
+* clocked pair as single 6.5 um fingers, because narrower clocked fingers fall
+* in another bin and carry less current.
 
 * CLOCKED PAIR
 * 13 um keeps the tank's load at 17.5 fF differential: a wider pair at the same

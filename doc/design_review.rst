@@ -198,3 +198,12 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - A patch to the layout script crosses them, and lvs catches it.
      - fault ``array_gate_lines_swapped`` of the ``cap_array`` configuration; the start-up fault now
        draws the mirror diode with ten fingers (``diode_fingers``)
+   * - 25
+     - On its extraction the first divider gave a ratio of 2.364 at ss_hot and 5.1 GHz. Every drawn unit
+       had a drain of its own, twice the junction that the schematic assumed.
+     - major
+     - Sense and latch pairs drawn as two-finger units about a shared drain, so each output drain is
+       0.165 um times w and the output wiring falls to 22.6 to 24.1 fF. The coupling MIMs and the
+       clocked pair are unchanged.
+     - rows ``divider_range`` and ``divider_range_fast_hot`` on the extraction; row
+       ``quad_divider_ratio`` now also at ss_hot; ``divider`` bench at ss, 1.98 V, -40 C

@@ -1,21 +1,25 @@
 """First divider: two CML latches with their clock coupling and bias."""
 
-from draw import shapes
+import gdstk
+
+from draw import LAYER, shapes
 
 # PITCHES
 UNIT_PITCH = 1.4        # single-finger units in a row
+PAIR_PITCH = 1.6        # shared-drain units in a row, their implants joined
 TRACK_PITCH = 0.9       # met2 tracks above and below a row, spaced to keep qp and qn apart
 TRUNK_PITCH = 1.6       # met3 trunks beside the rows
 TRACK_WIDTH = 0.32      # a via1 pad
 TRUNK_WIDTH = 0.4       # a via2 pad
 RESISTOR_GAP = 2.0      # poly resistor to diffusion 0.48 um, rpm to rpm 0.84 um beyond its enclosure
 
-# Each pair is four single-finger units in the order A B B A, so both devices share one
-# centroid. Sources, drains and gates leave the units on met1, land on met2 tracks above and below
-# the row, and the tracks run out to met3 trunks beside the rows. Every track has a height of its
-# own, so tracks never cross each other.
+# Each pair is four units in the order A B B A, so both devices share one centroid. The clocked
+# units are single fingers, and the sense and latch units are two fingers about a shared drain to
+# keep the junction on the outputs small. Sources, drains and gates leave the units on met1, land
+# on met2 tracks above and below the row, and the tracks run out to met3 trunks beside the rows.
+# Every track has a height of its own, so tracks never cross each other.
 ORDER = "ABBA"
-ROW_HALF = len(ORDER) * UNIT_PITCH / 2 + 0.3
+ROW_HALF = len(ORDER) * PAIR_PITCH / 2 + 0.3
 
 
 class Router:
@@ -43,43 +47,87 @@ class Router:
 
 
 def terminals(unit):
-    """Left and right met1 strips and the gate pad of a generated single-finger device."""
+    """Source strips, drain strip and gate pad of a generated unit on met1. A single finger has its
+    source left and its drain right; a shared-drain unit has its drain in the middle."""
     boxes = shapes(unit, "met1")
     strips = [b for b in boxes if b[1][1] - b[0][1] > 1.0]
     pads = [b for b in boxes if b[1][1] - b[0][1] <= 1.0]
-    return strips[0], strips[1], pads[0]
+    if len(strips) == 3:
+        return [strips[0], strips[2]], strips[1], pads[0]
+    return [strips[0]], strips[1], pads[0]
 
 
-def pair_row(block, router, unit, y, nets, order=ORDER):
+def shared_unit(devices, name, w):
+    """Two fingers of width w about one drain, gated from the top alone.
+
+    At l = 0.15 the generator alternates the gate contacts of a two-finger device between top and
+    bottom, and a bottom pad would sit in the way of the source and drain stubs. The bottom pad is
+    taken out, the first finger keeps its 0.13 um end cap, and a poly strip above the diffusion
+    joins it to the second finger's top pad."""
+    key = ("shared", name, w)
+    if key in devices.cache:
+        return devices.cache[key]
+    generated = devices.get("nfet_01v8", name + "_generated", w=w, l=0.15, nf=2, guard=0, botc=0)
+    cell = gdstk.Cell(name)
+    bottom = -w / 2
+    for polygon in generated.polygons:
+        if polygon.bounding_box()[1][1] < bottom - 0.05:
+            continue
+        cell.add(polygon.copy())
+    fingers = [b for b in shapes(generated, "poly") if b[1][1] - b[0][1] > w]
+    pad = [b for b in shapes(generated, "poly") if b[0][1] > 0 and b[1][1] - b[0][1] < w][0]
+    first = fingers[0]
+    poly = LAYER["poly"]
+    cell.add(gdstk.rectangle((first[0][0], bottom - 0.13), (first[1][0], first[0][1]), layer=poly[0],
+                             datatype=poly[1]))
+    cell.add(gdstk.rectangle((first[0][0], pad[0][1]), pad[1], layer=poly[0], datatype=poly[1]))
+    devices.library.remove(generated)
+    devices.library.add(cell)
+    devices.cache[key] = cell
+    return cell
+
+
+def pair_row(block, router, unit, y, nets, order=ORDER, pitch=UNIT_PITCH):
     """A row of units about x = 0 from height y up; returns the top of its gate tracks."""
-    left, right, pad = terminals(unit)
+    sources, drain_strip, pad = terminals(unit)
     half = TRACK_WIDTH / 2
     below = {}
     for i, name in enumerate(("drain_b", "source", "drain_a")):
         below[name] = y + half + i * TRACK_PITCH
-    centre = below["source"] + half + 0.5 - left[0][1]
+    centre = below["source"] + half + 0.5 - sources[0][0][1]
     top = centre + pad[1][1]
     above = {name: top + 0.5 + i * TRACK_PITCH for i, name in enumerate(("gate_a", "gate_b"))}
 
     count = len(order)
-    xs = [(k - (count - 1) / 2) * UNIT_PITCH for k in range(count)]
-    span = (xs[0] - 0.5, xs[-1] + 0.5)
+    xs = [(k - (count - 1) / 2) * pitch for k in range(count)]
+    reach = max(abs(v) for b in sources for v in (b[0][0], b[1][0])) + half
+    span = (xs[0] - reach, xs[-1] + reach)
     for name, track_y in {**below, **above}.items():
         router.track(nets[name], track_y, *span)
+
+    # Neighbouring implants closer than their spacing rule are joined into one.
+    implant = shapes(unit, "nsdm")
+    if implant and pitch < implant[0][1][0] - implant[0][0][0] + 0.38:
+        (a, b), (c, d) = implant[0]
+        block.rect("nsdm", xs[0] + a, centre + b, xs[-1] + c, centre + d)
 
     for x, side in zip(xs, order):
         block.place(unit, x, centre)
         drain = below["drain_a" if side == "A" else "drain_b"]
         gate = above["gate_a" if side == "A" else "gate_b"]
-        source_x = x + (left[0][0] + left[1][0]) / 2
-        drain_x = x + (right[0][0] + right[1][0]) / 2
-        block.rect("met1", x + left[0][0], below["source"] - half, x + left[1][0], centre + left[0][1])
-        block.via(source_x - half, below["source"] - half, source_x + half, below["source"] + half,
-                  "met1", "met2")
-        block.rect("met1", x + right[0][0], drain - half, x + right[1][0], centre + right[0][1])
+        for strip in sources:
+            source_x = x + (strip[0][0] + strip[1][0]) / 2
+            block.rect("met1", x + strip[0][0], below["source"] - half, x + strip[1][0],
+                       centre + strip[0][1])
+            block.via(source_x - half, below["source"] - half, source_x + half, below["source"] + half,
+                      "met1", "met2")
+        drain_x = x + (drain_strip[0][0] + drain_strip[1][0]) / 2
+        block.rect("met1", x + drain_strip[0][0], drain - half, x + drain_strip[1][0],
+                   centre + drain_strip[0][1])
         block.via(drain_x - half, drain - half, drain_x + half, drain + half, "met1", "met2")
+        gate_x = x + (pad[0][0] + pad[1][0]) / 2
         block.rect("met1", x + pad[0][0], centre + pad[0][1], x + pad[1][0], gate + half)
-        block.via(x - half, gate - half, x + half, gate + half, "met1", "met2")
+        block.via(gate_x - half, gate - half, gate_x + half, gate + half, "met1", "met2")
     return above["gate_b"] + half
 
 
@@ -113,21 +161,21 @@ def resistor(block, router, cell, x, y, left_net, right_net):
 def latch(block, router, devices, y, nets):
     """Clocked, sense and latch pairs stacked from height y, loads above; returns the top."""
     clocked = devices.get("nfet_01v8", "clocked_unit", w=6.5, l=0.15, nf=1, guard=0, botc=0)
-    sense = devices.get("nfet_01v8", "sense_unit", w=12, l=0.15, nf=1, guard=0, botc=0)
-    regen = devices.get("nfet_01v8", "latch_unit", w=8, l=0.15, nf=1, guard=0, botc=0)
+    sense = shared_unit(devices, "sense_unit", 6)
+    regen = shared_unit(devices, "latch_unit", 4)
     load = devices.get("res_high_po_2p85", "load", l=5.15, guard=0)
 
     y = tap_row(block, router, y) + 0.3
     rows = [
-        (clocked, {"source": "vss", "drain_a": nets["sense"], "drain_b": nets["regen"],
+        (clocked, UNIT_PITCH, {"source": "vss", "drain_a": nets["sense"], "drain_b": nets["regen"],
                    "gate_a": nets["track"], "gate_b": nets["hold"]}),
-        (sense, {"source": nets["sense"], "drain_a": nets["qn"], "drain_b": nets["qp"],
+        (sense, PAIR_PITCH, {"source": nets["sense"], "drain_a": nets["qn"], "drain_b": nets["qp"],
                  "gate_a": nets["dp"], "gate_b": nets["dn"]}),
-        (regen, {"source": nets["regen"], "drain_a": nets["qn"], "drain_b": nets["qp"],
+        (regen, PAIR_PITCH, {"source": nets["regen"], "drain_a": nets["qn"], "drain_b": nets["qp"],
                  "gate_a": nets["qp"], "gate_b": nets["qn"]}),
     ]
-    for unit, row_nets in rows:
-        y = pair_row(block, router, unit, y, row_nets) + 0.4
+    for unit, pitch, row_nets in rows:
+        y = pair_row(block, router, unit, y, row_nets, pitch=pitch) + 0.4
         y = tap_row(block, router, y) + 0.4
 
     # LOADS
