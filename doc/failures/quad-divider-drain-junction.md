@@ -38,3 +38,5 @@ The swing is 0.016 to 0.05 V larger than before wherever the divider divided bef
 On copies of the bench decks with the new extraction, ss_hot divides up to 5.5 GHz, and ff_cold and both fast hot crossings down to 4.0 GHz. With a 0.1 mV input the output runs on its own at 2.27 GHz at tt (2.07 GHz before), 1.95 GHz at ss_hot and 2.84 GHz at ff_cold.
 
 The I/Q phase error at tt is -0.48 deg on the extraction, and mean plus and minus three sigma over 30 mismatch samples spans -2.84 to 1.58 deg.
+
+The stress bench on the extracted tank gives a peak device voltage of 1.98 V (the supply) at ff_cold, at its 105 C crossings and at ss, 1.98 V, -40 C, with 1.37 to 1.53 V on the divider's clocked devices. In the divider bench at 1.98 V (ff_cold, ff at 105 C, ss at -40 C) the sources of the sense and latch pairs stay above 0.52 V and their gates and drains below 1.98 V, so those devices see at most 1.46 V.
