@@ -17,7 +17,7 @@ We weighed the options on copies of the failing deck, changing one thing at a ti
 - At l = 0.15 um the kit's generator alternates a two-finger device's gate contacts between top and bottom, and a bottom pad would block the source and drain stubs. The bottom pad is taken out, the first finger keeps its 0.13 um end cap, and a poly strip above the diffusion joins it to the top pad.
 - The sense and latch rows are half as tall, so the trunks are shorter. Each output carries 22.6 to 24.1 fF of wiring.
 
-The coupling MIMs and the clocked devices are unchanged. The clock nodes carry about 1 fF less wiring each (19.9 and 20.6 fF against 20.8 and 21.7 fF), which lowers the tank's series load through the 133 fF coupling capacitors by about 0.3 fF differential. This figure is worked out from the extracted capacitances and was not simulated.
+The coupling MIMs and the clocked devices are unchanged. The clock nodes carry about 1 fF less wiring each (19.9 and 20.6 fF against 20.8 and 21.7 fF). An AC run of the extracted divider alone at its operating point (tt, 35 fF on each output) puts the differential load on the tank at 21.69 fF against 22.06 fF before, 0.37 fF less, nearly flat from 4.6 to 5.1 GHz.
 
 ## Results
 
