@@ -1,14 +1,14 @@
 # I/Q phase error over mismatch
 
-We ran the quadrature bench (VCO core, quadrature divider and buffers at the 100 fF loads, code 8, 0.9 V) on the schematic with estimated wire loads at tt, 300 fixed-seed mismatch samples (seeds 1 to 300), made by `make record-mismatch` (`python3 tools/record_mismatch.py --samples 300 --jobs 2 --out runs/iq_mismatch_300.md`). Every MOS, cap_mim_m3_1 and res_high_po instance carries its own mismatch draw in the kit's models, and no matched device is an m= copy.
+We ran the quadrature bench (VCO core, quadrature divider and buffers at the 100 fF loads, code 8, 0.9 V) at tt, 300 fixed-seed mismatch samples (seeds 1 to 300), made by `make record-mismatch` (`python3 tools/record_mismatch.py --samples 300 --jobs 3 --out runs/iq_mismatch_300.md`) on commit b65c10b. The drawn blocks (vco_core, cap_array, quad_divider, varactor) are simulated from Magic's capacitance-only extraction, and the rest from the schematic with estimated wire loads. Every MOS, cap_mim_m3_1 and res_high_po instance carries its own mismatch draw in the kit's models. A scan of cells/*.spice found no instance with m=, so no matched device shares a draw. In the drawn blocks' netlists, the parallel fingers of each device are one instance with m and mult (tools/reduce_netlist.py). The kit's mismatch term divides by sqrt(l w mult), so each such instance draws the averaged mismatch of its fingers, and the two halves of a matched pair are separate instances with their own draws. 
 
 | Quantity | Value |
 |---|---|
 | Samples read | 300 of 300 |
-| Mean (deg) | +0.209 |
-| Sigma (deg) | 0.619 |
-| Mean minus and plus three sigma (deg) | -1.647 to +2.065 |
-| Worst sample (deg) | +2.378 (seed 35) |
+| Mean (deg) | -0.447 |
+| Sigma (deg) | 0.699 |
+| Mean minus and plus three sigma (deg) | -2.544 to +1.649 |
+| Worst sample (deg) | -2.155 (seed 60) |
 | Within 5 deg at three sigma | met |
 
 | Bin (deg) | Samples |
@@ -18,16 +18,16 @@ We ran the quadrature bench (VCO core, quadrature divider and buffers at the 100
 | -4.0 to -3.5 | 0 |
 | -3.5 to -3.0 | 0 |
 | -3.0 to -2.5 | 0 |
-| -2.5 to -2.0 | 0 |
-| -2.0 to -1.5 | 0 |
-| -1.5 to -1.0 | 6 |
-| -1.0 to -0.5 | 30 |
-| -0.5 to +0.0 | 81 |
-| +0.0 to +0.5 | 85 |
-| +0.5 to +1.0 | 67 |
-| +1.0 to +1.5 | 25 |
-| +1.5 to +2.0 | 5 |
-| +2.0 to +2.5 | 1 |
+| -2.5 to -2.0 | 1 |
+| -2.0 to -1.5 | 23 |
+| -1.5 to -1.0 | 39 |
+| -1.0 to -0.5 | 73 |
+| -0.5 to +0.0 | 90 |
+| +0.0 to +0.5 | 44 |
+| +0.5 to +1.0 | 24 |
+| +1.0 to +1.5 | 6 |
+| +1.5 to +2.0 | 0 |
+| +2.0 to +2.5 | 0 |
 | +2.5 to +3.0 | 0 |
 | +3.0 to +3.5 | 0 |
 | +3.5 to +4.0 | 0 |
