@@ -28,14 +28,24 @@ xmirror_out stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58   ; matched to mirror_in
 
 * INVERTERS
-xinv1_n middle stage vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* The nfet sources sit on the floor, 0.16 to 0.24 V above vss, because a
+* switching node overshoots its rail by 0.05 to 0.1 V through the gate-drain
+* overlap, and at 1.98 V the inverters saw 2.03 to 2.06 V with the sources at
+* vss.
+xinv1_n middle stage floor vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58   ; light load on the mirror output
 xinv1_p middle stage vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
 + ad=0.87 as=0.87 pd=6.58 ps=6.58   ; threshold near the middle of the mirror swing
-xinv2_n out middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58   ; drives the TSPC clock
+xinv2_n out middle floor vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58   ; drives the divider's clock inverter
 xinv2_p out middle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58   ; drives the TSPC clock
++ ad=1.16 as=1.16 pd=8.58 ps=8.58   ; drives the divider's clock inverter
+
+* FLOOR
+* 0.1 V from the bleed before the clock starts
+xfloor floor vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5   ; 2.5 kohm
+xbleed vdd floor vss sky130_fd_pr__res_high_po w=0.35 l=46   ; 47 kohm, 40 uA at 1.98 V
+xdecap vdd floor sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF
 
 * WIRES
 xw_gate_p gate_p vss wire len=10

@@ -207,3 +207,16 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        bias unchanged (``second-divider-fast-hot-hold`` in the failure notes).
      - rows ``counter_clock_ratio`` (every corner) and ``counter_clock_ratio_fast_hot`` (ff_cold at
        105 C, 1.62 and 1.98 V)
+   * - 26
+     - No row judged the devices of the counter clock chain. The TSPC flops reached 2.07 V at tt and
+       2.25 to 2.28 V at the 1.98 V corners and crossings, and the converter's inverters 2.03 to 2.06 V,
+       because the clock bootstrapped the flops' floating nodes and every switching node overshot its
+       rail with the nfet sources at vss.
+     - major
+     - Static transmission-gate toggle flops with keepers in place of the TSPC flops, and the nfet
+       sources of the flops and of the converter's inverters on a floor 0.16 to 0.35 V above vss, held
+       by a bleed that falls off at 1.62 V (``counter-chain-stress`` in the failure notes). The peak is
+       1.936 V at most after 10 ns. The first 10 ns still reach 2.027 V at ss_cold, 1.98 V.
+     - rows ``counter_chain_stress`` (every corner and every crossing), ``counter_chain_stress_fast_hot``
+       (ff_cold at 105 C, 1.62 and 1.98 V) and ``counter_chain_stress_slow_high_supply`` (ss_cold at
+       1.98 V); divider bench figure ``chain_peak_v``
