@@ -8,8 +8,8 @@ xcouple_n tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * GATE BIAS
 * An nfet_01v8_lvt follower from vref (0.9 V) at 39 to 81 uA sets the gates at 0.35 V at ss_cold and
 * 0.58 V at ff, 1.62 V, 105 C, so the C-V transition moves up with temperature as the pfet threshold
-* falls. The gates never go below 0 V, so the oxide to the n-well at vdd stays within the supply. The
-* follower sits in its own p-well (deep n-well) with its body at its source, for a steeper
+* falls. The bias stays above the gate swing (0.27 V peak), so the gates never go below 0 V and the
+* oxide to the n-well at vdd stays within the supply. The follower sits in its own p-well (deep n-well) with its body at its source, for a steeper
 * temperature slope and no body effect.
 xfollow vdd vref gbias gbias sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xload gbias vss vss sky130_fd_pr__res_high_po w=2 l=48
