@@ -13,7 +13,8 @@ COLUMNS = (-27.9, -9.4, 9.4, 27.9)
 ROWS = (0.0, -12.8, -25.6, -38.4)
 BUSES = (-3.0, 0.0, 3.0)     # vtune buses on met2, across the whole array
 GATE_OFFSET = 1.0            # gate spines lie inside the MIM's plate
-RING_LINK = 8.2              # met2 from the buses to each device's well ring
+RING_LINK = 8.2              # via stacks from each well ring up to the vdd comb on met4
+RING_Y = 5.83                # well ring's met1 rows
 WELL = (36.635, 6.095, -44.495)
 SUB_RING = 1.0               # gap from the well to the vss tap ring
 STRAP = 0.3
@@ -27,7 +28,7 @@ TOP = 28.2
 GATE_RES_Y = -51.6
 GBIAS_BUS = -54.35
 FOLLOWER_Y = -72.0
-LOAD_X = 14.0
+LOAD_Y = -59.0
 GBIAS_X, VREF_X, VDD_X, VSS_X = 10.0, 2.0, -10.0, 20.0
 BOTTOM = -84.0
 # Isolated p-well: the n-well ring lies 0.4 um outside and 1.03 um inside the deep n-well edge.
@@ -35,11 +36,11 @@ PWELL_HALF = (6.8, 7.2)
 
 
 def draw(block, devices):
-    pfet = devices.get("pfet_01v8", "varactor_unit", w=10, l=0.5, nf=20, guard=1, viagb=100, viagt=100)
-    nfet = devices.get("nfet_01v8", "varactor_follower", w=10, l=0.15, nf=20, guard=1, viagb=100, viagt=100)
+    pfet = devices.get("pfet_01v8_lvt", "varactor_unit", w=10, l=0.5, nf=20, guard=1, viagb=100, viagt=100)
+    nfet = devices.get("nfet_01v8_lvt", "varactor_follower", w=10, l=0.15, nf=20, guard=1, viagb=100, viagt=100)
     mim = devices.get("cap_mim_m3_1", "varactor_couple", w=17, l=17)
     gate_res = devices.drawn("res_high_po_0p35", "varactor_gate_res", w=1.0, l=3.5, guard=0)
-    load_res = devices.drawn("res_high_po_0p35", "varactor_load", w=2.0, l=12, guard=0)
+    load_res = devices.drawn("res_high_po_0p35", "varactor_load", w=2.0, l=48, guard=0)
 
     draw_array(block, pfet)
     draw_coupling(block, mim)
@@ -76,15 +77,16 @@ def draw_array(block, pfet):
                 block.rect("met1", cx + left, cy + y - 0.115, cx + right, cy + y + 0.115)
                 point_via(block, spine, cy + y, "met1", "met3")
 
-            # every strip on the vtune buses, the buses on the well ring
+            # every strip on the vtune buses, the well ring up to met4
             for by in BUSES:
                 for s in sd:
                     block.via(cx + s - 0.075, cy + by - 0.4, cx + s + 0.075, cy + by + 0.4, "met1", "met2")
+            # The met3 pad of each stack is widened to the layer's minimum area.
             for side in (-1, 1):
                 x = cx + side * RING_LINK
-                block.rect("met2", x - 0.15, cy - 5.83 - 0.16, x + 0.15, cy + 5.83 + 0.16)
-                for y in (-5.83, 5.83):
-                    point_via(block, x, cy + y, "met1", "met2")
+                for y in (cy - RING_Y, cy + RING_Y):
+                    point_via(block, x, y, "met1", "met4")
+                    block.rect("met3", x - 0.4, y - 0.19, x + 0.4, y + 0.19)
 
         # gate spine up into the MIM's bottom plate; the outer one also down to its resistor
         low = GATE_RES_Y + 2.0 if abs(cx) > 20 else ROWS[-1] - gate_y - 0.3
@@ -97,8 +99,17 @@ def draw_array(block, pfet):
             block.rect("met2", -width + 0.4, cy + by - 0.4, width - 0.4, cy + by + 0.4)
             block.via(-STRAP, cy + by - 0.4, STRAP, cy + by + 0.4, "met2", "met3")
 
-    # one n-well for both halves, tied to vtune
+    # one n-well for both halves, tied to vdd
     block.rect("nwell", -width, bottom, width, top)
+
+    # vdd comb on met4 over the well rings, down to the follower's drain
+    for cx in COLUMNS:
+        for side in (-1, 1):
+            x = cx + side * RING_LINK
+            block.rect("met4", x - STRAP, ROWS[-1] - RING_Y - 0.27, x + STRAP, ROWS[0] + RING_Y + 0.27)
+    reach = abs(COLUMNS[0]) + RING_LINK + STRAP
+    block.rect("met4", -reach, ROWS[-1] - RING_Y - 0.27, reach, ROWS[-1] - RING_Y + 0.19)
+    block.rect("met4", VDD_X - STRAP, FOLLOWER_Y + 1.6, VDD_X + STRAP, ROWS[-1] - RING_Y)
 
     # vtune spine to the top edge between the tank outputs
     block.rect("met3", -STRAP, ROWS[-1] - 3.5, STRAP, TOP - 1.2)
@@ -178,7 +189,7 @@ def draw_follower(block, nfet, load):
     for d in drains:
         block.via(d - 0.075, cy + 1.6, d + 0.075, cy + 2.4, "met1", "met2")
     block.rect("met2", VDD_X - STRAP, cy + 1.6, max(drains) + 0.16, cy + 2.4)
-    block.via(VDD_X - STRAP, cy + 1.6, VDD_X + STRAP, cy + 2.4, "met2", "met3")
+    block.via(VDD_X - STRAP, cy + 1.6, VDD_X + STRAP, cy + 2.4, "met2", "met4")
     block.rect("met3", VDD_X - STRAP, BOTTOM, VDD_X + STRAP, cy + 2.4)
     block.label("vdd", "met3", VDD_X, BOTTOM + 0.4)
 
@@ -199,11 +210,12 @@ def draw_follower(block, nfet, load):
     block.tap(tx - 0.25, cy - ty + 0.25, tx + 0.25, cy + ty - 0.25, well=True)
     point_via(block, -tx, cy + 2.0, "met1", "met2")
 
-    # load resistor, gbias at the top and vss at the bottom
-    block.place(load, LOAD_X, cy)
+    # load resistor across the block, gbias at the left end and vss at the right
     (bx0, by0), (bx1, by1) = min(shapes(load, "met1"), key=lambda b: b[0][1])
     (tx0, ty0), (tx1, ty1) = max(shapes(load, "met1"), key=lambda b: b[0][1])
-    block.via(LOAD_X + tx0, cy + ty0, LOAD_X + tx1, cy + ty1, "met1", "met3")
-    block.rect("met3", GBIAS_X - STRAP, cy + ty1 - 0.6, LOAD_X + tx1, cy + ty1)
-    block.via(LOAD_X + bx0, cy + by0, LOAD_X + bx1, cy + by1, "met1", "met3")
-    block.rect("met3", LOAD_X + bx0, cy + by0, VSS_X + STRAP, cy + by0 + 0.6)
+    x = VSS_X + (by0 + by1) / 2
+    block.place(load, x, LOAD_Y, rotation=90)
+    block.via(x - ty1, LOAD_Y + tx0, x - ty0, LOAD_Y + tx1, "met1", "met2")
+    block.rect("met2", x - ty0 - 0.9, LOAD_Y + tx0, x - ty0, GBIAS_BUS + 0.4)
+    block.rect("met2", x - ty0 - 0.9, GBIAS_BUS - 0.4, -abs(COLUMNS[0]) + GATE_OFFSET, GBIAS_BUS + 0.4)
+    block.via(x - by1, LOAD_Y + bx0, x - by0, LOAD_Y + bx1, "met1", "met3")
