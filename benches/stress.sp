@@ -21,10 +21,10 @@ set resultplot = $curplot
 
 * DEVICES
 * Name, group, drain, gate and source of every device of the tank: 0 the core, 1 the array's bit
-* buffers, 2 its units (switch and pull-downs), 3 the varactor (drain, source and n-well on vtune) and
+* buffers, 2 its units (switch and pull-downs), 3 the varactor (drain and source on vtune, n-well on vdd) and
 * its gate-bias follower, and 4 the divider's input devices (the clock bias replica and the clocked
 * pair of each latch, whose gates the tank drives).
-* Bodies are at vss and vdd except in the varactor. Units of a bit are alike but each is listed.
+* Bodies are at vss and vdd except in the varactor's follower. Units of a bit are alike but each is listed.
 * The array is simulated from its extraction, which is flat, so a unit's plates are xunit3_0_plate_p
 * and not xunit3_0.plate_p, and the same holds for the first divider's latch nodes.
 set dev = ( core.pair_p 0 tank_p tank_n xtank.xcore.tail )
@@ -191,7 +191,7 @@ while p < 4
   * VARACTOR OXIDE
   * The varactor's gate against its n-well, which the oxide sees in depletion, counts as a device
   * voltage of its own.
-  let varactor_body = max(vecmax(abs(v(xtank.vtune) - v(xtank.xvaractor.gate_p))), vecmax(abs(v(xtank.vtune) - v(xtank.xvaractor.gate_n))))
+  let varactor_body = max(vecmax(abs(v(vdd) - v(xtank.xvaractor.gate_p))), vecmax(abs(v(vdd) - v(xtank.xvaractor.gate_n))))
   if varactor_body > point_group[3]
     let point_group[3] = varactor_body
   end
