@@ -229,3 +229,23 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - rows ``counter_chain_stress`` (every corner and every crossing), ``counter_chain_stress_fast_hot``
        (ff_cold at 105 C, 1.62 and 1.98 V) and ``counter_chain_stress_slow_high_supply`` (ss_cold at
        1.98 V); divider bench figure ``chain_peak_v``
+   * - 28
+     - The macro bench did not finish within 30 minutes at any corner once the varactor was extracted,
+       because Magic gives every finger its own device (340 in the varactor alone), so supply_power,
+       macro_typical and macro_corners printed nothing and CI took 72 minutes.
+     - major
+     - The benches simulate Magic's extraction with the parallel fingers of each device reduced to one
+       instance with m and mult (``tools/reduce_netlist.py``, ``make layout``); signoff matches these
+       netlists against the schematic and Magic's capacitance. A 60 ns slice of the macro ran 2.2 times
+       faster with the frequency within 8 ppm (``macro-bench-extracted-varactor`` in the failure notes).
+     - rows ``supply_power``, ``macro_typical`` and ``macro_corners``
+   * - 29
+     - With the n-well on vtune the tuning curve was not monotonic: at tt the I output rose from 2.567
+       GHz at 0.4 V to 2.594 GHz at 0.8 V before falling, and at ff_cold it peaked at 0.9 V, the hold
+       voltage. No row read the shape of the curve.
+     - blocker
+     - n-well back on vdd, pair as pfet_01v8_lvt, follower as nfet_01v8_lvt with a four times longer
+       load, so the gates sit at 0.35 to 0.58 V, above the gate swing
+       (``varactor-tuning-not-monotonic`` in the failure notes).
+     - rows ``tuning_monotonic`` (every corner) and ``tuning_monotonic_fast_hot``; the crossing record
+       runs the tuning-shape bench at every crossing

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/crossings.toml"
 TARGET = "record-crossings"
-BENCHES = ("divider", "reach", "startup", "stress")
+BENCHES = ("divider", "reach", "startup", "stress", "tuning_shape")
 
 FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>\w+=.*)$")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+)(: (?P<detail>.*))?$")
