@@ -28,9 +28,9 @@ set resultplot = $curplot
 * The points are read within 8.5 ns of the kick, before the slow nodes have
 * settled, so the need adds the largest early error of the settling record
 * (make record-settling). On the drawn blocks' netlists the largest is
-* 12.12 MHz at ff_cold, code 0.
+* 12.30 MHz at ff_cold, code 0.
 let target = 4.812e9
-let settle_bound_mhz = 12.2
+let settle_bound_mhz = 12.3
 let stage = 0
 let step = 8
 let code = 0

@@ -78,9 +78,9 @@ of its range between 0.8 and 1.1 V, where KVCO at the I output peaks near 460 MH
 ## Tuning port
 
 vctrl reaches the varactor through the loop switch of vctrl_mux (at most 0.6 kohm over 0.4 to 1.4 V
-at ss_cold, 1.62 V). The varactor's n-well and its drains and sources sit on vtune, and its gates are
-biased through 1.5 kohm from a follower of vref_cal, so the port looks like a capacitance behind a
-series resistance. The loop filter should be designed for the values below. They come from the
+at ss_cold, 1.62 V). The varactor's drains and sources sit on vtune with its n-well on vdd, and its
+gates are biased through 1.5 kohm from a follower of vref_cal, so the port looks like a capacitance
+behind a series resistance. The loop filter should be designed for the values below. They come from the
 tuning-port bench (code 8, a 50 mV step from a 1 kohm source), which takes the capacitance from the
 step's charge and the series resistance from its first moment, less the source's 1 kohm.
 
@@ -98,12 +98,14 @@ The settling row holds 90 percent of the frequency change within 75 ns at every 
 ## Layout
 
 The drawn blocks come from `layout/draw.py` (`make gds`), which places the kit's devices from Magic's
-generators and wires them by hand. The pictures are made by `make layout-plots`.
+generators and wires them by hand. `make layout` also writes the netlists that the benches simulate:
+Magic's capacitance-only extraction with the parallel fingers of each device reduced to one instance
+(`tools/reduce_netlist.py`). The pictures are made by `make layout-plots`.
 
 | Block | Matching | Picture |
 |---|---|---|
 | vco_core | pair as a cross quad, tail mirror in a 3 by 3 array with the diode in the centre | ![vco_core](plots/layout_vco_core.png) |
-| varactor | halves mirrored about the centre line, n-well on vtune, follower in a deep n-well | ![varactor](plots/layout_varactor.png) |
+| varactor | halves mirrored about the centre line, pfet_01v8_lvt pair with its n-well on vdd, follower in a deep n-well | ![varactor](plots/layout_varactor.png) |
 | cap_array | 15 units in a row between two dummies, bits in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 | ![cap_array](plots/layout_cap_array.png) |
 | quad_divider | every pair of both latches as A B B A units | ![quad_divider](plots/layout_quad_divider.png) |
 
@@ -137,9 +139,10 @@ which the macro bench uses to count at code 8.
   bit buffer, which sees the supply itself plus 20 to 30 uV of ripple. The stress figure is rounded
   to 0.1 mV, half the simulator's tolerance at 1.98 V, and the bench prints the unrounded value as
   `peak_exact_v`.
-- The varactor's n-well is on vtune, so its gate-to-well voltage is vtune less the gate bias plus
-  the gate swing. The stress bench counts it as a device voltage of the varactor and prints it as
-  `varactor_body_v` (1.14 V at tt).
+- The varactor's n-well is on vdd, so its gate-to-well voltage is vdd less the gate bias plus the
+  gate swing. The gate bias (0.35 to 0.58 V) stays above the swing, so the gates never go below 0 V.
+  The stress bench counts this voltage as a device voltage of the varactor and prints it as
+  `varactor_body_v`.
 - The tuning, reach and phase-noise benches read the VCO within 8.5 ns of a kick. The settling record
   (`runs/vco_settling.md`) bounds the error of that early reading at 7.52 MHz over codes 0, 8 and 15
   at every corner with the earlier varactor. With the current one, a rerun at ff_cold for codes 8 and
