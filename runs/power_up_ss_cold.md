@@ -6,17 +6,17 @@ Reset is taken as released at the end of the ramp, so the first search window op
 
 | Quantity | Value | Criterion |
 |---|---|---|
-| vdd at the end | 1.6125 V | |
+| vdd at the end | 1.6126 V | |
 | Tail-mirror gate, final | 0.8280 V | |
 | Tail-mirror gate within 1% | 2.88 us | met (1.12 us early) |
-| vtune, final | 0.8964 V | |
+| vtune, final | 0.9002 V | |
 | vtune within 5 mV of 0.9 V | 1.14 us | met (2.86 us early) |
 | Oscillation above 10% of final amplitude | 1.56 us | |
-| Oscillation within 2% of final amplitude | 3.50 us | met (0.50 us early) |
-| Final amplitude, differential peak | 1.066 V | |
-| Final frequency at the VCO | 4.62132 GHz | |
-| Varactor gate_p DC, end | 248.54 mV | met |
-| Varactor gate_n DC, end | 248.56 mV | met |
-| Gate bias (gbias), end | 248.54 mV | |
+| Oscillation within 2% of final amplitude | 3.44 us | met (0.56 us early) |
+| Final amplitude, differential peak | 1.137 V | |
+| Final frequency at the VCO | 4.68707 GHz | |
+| Varactor gate_p DC, end | 345.74 mV | met |
+| Varactor gate_n DC, end | 345.84 mV | met |
+| Gate bias (gbias), end | 345.80 mV | |
 
-The worst gate DC is 0.02 mV from its bias. The run took 17.4 CPU minutes.
+The worst gate DC is 0.06 mV from its bias. The run took 17.1 CPU minutes.
