@@ -27,42 +27,61 @@ binary-searches the code.
 The tank's four blocks (vco_core, varactor, cap_array and quad_divider) are drawn by `layout/draw.py`,
 and each passes its own configuration (`signoff/BLOCK.toml`: drc in the kit's KLayout deck and Magic,
 lvs in netgen, extraction and one row). Every bench of `signoff/lo.toml` and `signoff/crossings.toml`
-simulates their capacitance-only extraction (the decks include "extracted by Magic" for the four
-blocks, although signoff's values.csv labels the figures of a models configuration "schematic"). The
-rest of the macro is on the schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`).
+simulates their extracted layout: Magic's capacitance-only extraction with the parallel fingers of
+each device reduced to one instance with m and mult (`make layout`, `tools/reduce_netlist.py`), which
+signoff matches against the schematic and its own extraction. The rest of the macro is on the
+schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`). signoff's own tables call every
+figure of a models configuration "schematic"; the four tank blocks are extracted all the same.
 
-The figures below were printed by `.ci/run` on a clean clone of commit 44147ed with an empty HOME and
+The figures below were printed by `.ci/run` on a clean clone of commit 4962426 with an empty HOME and
 CI=true, and are read from `build/signoff/lo/spec/values.csv` of that run. The four block
-configurations and `signoff/crossings.toml` ended SIGNOFF PASS, and `signoff/lo.toml` ended SIGNOFF
-FAIL: divider_range missed at ss_hot, and the macro bench timed out, so those rows were added to
-`signoff/pending` afterwards. The run took 72 minutes on 8 cores (spec check of lo.toml 63 minutes,
-its faults 31 s, crossings spec 403 s), far above the 30-minute aim. Later commits change the pending
-list, documents and the layout script's structure (the GDS it writes has the same geometry). The
-phase-noise rows are estimates from .noise at the DC point with the tank equation, not a periodic
-noise analysis.
+configurations and `signoff/crossings.toml` ended SIGNOFF PASS and `signoff/lo.toml` SIGNOFF OPEN, with
+only the rows of the tank model, the calibration on it and the logic's flow open. The whole run took
+12 minutes on 8 cores: the spec check of lo.toml 563 s, its two faults 20 s, the crossings 52 s. Later
+commits add records and documents only. The phase-noise rows are estimates from .noise at the DC
+point with the tank equation, not a periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 19.57 | 36.69 | 20.93 | 6.38 |
-| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 26.56 | 13.97 | 11.79 | 6.02 |
-| startup_margin, code 15, 1.4 V | at least 2 | | 2.27 | | |
-| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 2 | 2 to 2.364, unmet | 2 | 2 |
+| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 50.58 | 70.17 | 57.10 | 47.49 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 62.25 | 71.74 | 64.99 | 53.56 |
+| tuning_monotonic, least fall over 0.4 to 1.4 V (MHz/V) | above 0 | 2.9 | 16.6 | 0.1 | 0.1 |
+| tuning_monotonic_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (MHz/V) | above 0 | | | | 31.05, 15.65 |
+| startup_margin, code 15, 1.4 V | at least 2 | | 2.263 | | |
+| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 2 | 2 | 2 | 2 |
 | divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | 1.999 to 2.001 | | | | 2 |
-| iq_error (deg) | within 3 | -0.509 | -0.977 | -0.690 | -0.146 |
-| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -3.19 to 1.97 | | | |
-| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -114.9 | -112.8 | -113.4 | -115.0 |
-| varactor_reach (MHz) | at least 0 | 49.76 | 37.92 | 83.80 | 36.81 |
-| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 12.80 |
-| device_stress, peak device voltage (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
+| counter_clock_ratio, 4.6 to 5.1 GHz | 15.9 to 16.1 | 15.983 to 15.987 | 15.978 to 15.985 | 15.986 to 15.994 | 15.995 to 15.997 |
+| counter_clock_ratio_fast_hot | 15.9 to 16.1 | | | | 15.992 to 15.998 |
+| iq_error (deg) | within 3 | -0.397 | -0.824 | -0.396 | -0.151 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -2.59 to 1.94 | | | |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -111.1 | -106.9 | -111.0 | -114.1 |
+| supply_power after the count window (mW) | at most 40 | 24.25 | | | |
+| macro_typical, macro_corners, whole macro I/Q error (deg) | within 3 | -0.360 | -0.675 | -0.332 | -0.136 |
+| varactor_reach (MHz) | at least 0 | 122.62 | 110.51 | 161.50 | 110.07 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 30.3 |
+| device_stress, peak device voltage of the tank (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
 | device_stress_fast_hot and _slow_high_supply (V) | at most 1.98 | | | 1.98 | 1.62, 1.98 |
-| varactor_oxide, gate to well (V) | at most 1.98 | 1.141 | 1.123 | 1.232 | 1.159 |
-| tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 26.3 to 43.2 | 32.4 to 49.3 | 34.4 to 43.5 | 31.0 to 36.3 |
-| supply_power, macro_typical, macro_corners | | bench timed out after 30 minutes, unmet | | | |
+| counter_chain_stress, converter and divide-by-4 (V) | at most 1.98 | 1.730 | 1.550 | 1.695 | 1.905 |
+| counter_chain_stress at 105 C and at ss 1.98 V (V) | at most 1.98 | | | 1.914 | 1.874 |
+| varactor_oxide, gate to n-well (V) | at most 1.98 | 1.566 | 1.384 | 1.512 | 1.697 |
+| varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | at most 1.98 | | | 1.874, 1.746 | 1.697, 1.582 |
+| tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 16.2, 54.4 | 24.3, 59.4 | 19.1, 52.3 | 10.1, 44.2 |
 | logic_bench, logic_reset | 0 | 0 | | | |
 
-The 300-sample mismatch record (`runs/iq_mismatch_300.md`, `make record-mismatch`) ran on commit
-cba275e, the schematic before the drawn core and the varactor change: mean +0.209 deg, sigma 0.619 deg,
-worst sample +2.378 deg.
+The macro bench counted 37, 36, 36 and 39 clk_div cycles over four reference cycles at code 8 (tt,
+ss_hot, ss_cold, ff_cold); count_agreement waits for the tank model. `signoff/crossings.toml` met
+its five rows at the crossings where a case once failed (divider range, varactor reach, device stress,
+oxide and the counter chain).
+
+Recorded runs outside CI, each made by its make target on the drawn netlists:
+
+| Record | Figures |
+|---|---|
+| `runs/iq_mismatch_300.md` (commit 4962426) | 300 samples: mean -0.396 deg, sigma 0.674 deg, mean and 3 sigma -2.42 to +1.63 deg, worst -2.665 deg |
+| `runs/vco_settling.md` | early reading at most 12.30 MHz from the settled VCO, within 1.53 MHz after the 125 ns guard |
+| `runs/power_up_ss_cold.md` | tail gate settled at 2.88 us, vtune at 1.14 us, amplitude at 3.44 us, all before the first window at 4 us |
+| `runs/varactor_gate_dc.md` | gate DC against gbias at code 0 over 5 us, every corner |
+| `runs/crossings.md` | the short benches at every crossing of the specification's ranges |
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
@@ -95,8 +114,9 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `make record-gate-dc`, `make record-power-up` | the recorded runs in `runs/` |
 | `make record-settling` | early against settled VCO frequency at codes 0, 8 and 15, every corner, in `runs/` |
 | `make record-crossings` | each block's shortest bench at every crossing of `sweeps/crossings.toml`, in `runs/` |
+| `make layout` | the drawn blocks' GDS and the reduced netlists that the benches simulate |
 | `make record-mismatch` | 300 mismatch samples of the quadrature bench, in `runs/` |
-| `make datasheet` | tuning curves per code at tt for the datasheet (needs matplotlib) |
+| `make datasheet` | tuning curves per code at tt for the datasheet, on the drawn netlists (installs matplotlib) |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, then
 `signoff run signoff/lo.toml` whole, and prints `signoff/pending`.

@@ -6,10 +6,9 @@ range that the PLL drives. At power-on and on every `cal_start` edge the band se
 code whose frequency at 0.9 V is still at or above the target plus a drift allowance, so the loop
 always settles by raising the control voltage.
 
-The tank's four blocks (vco_core, varactor, cap_array and quad_divider) are drawn and every bench
-simulates their capacitance-only extraction. The rest of the macro is on the schematic with estimated
-wire loads. The table under Electrical characteristics is older and comes from the schematic; the
-README's results table gives the figures of the drawn core from its clean-clone run.
+The tank's four blocks (vco_core, varactor, cap_array and quad_divider) are drawn, and every bench
+simulates their extracted layout (Magic's capacitance-only extraction with parallel fingers reduced).
+The rest of the macro is on the schematic with estimated wire loads.
 
 ## Pins
 
@@ -36,44 +35,53 @@ A code bit that is set switches its capacitors in, so a higher code gives a lowe
 ## Electrical characteristics
 
 Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and capacitors high), ss_cold (1.62 V,
--40 C, high) and ff_cold (1.98 V, -40 C, low). The table below gives the first circuit, printed by
-`signoff run signoff/lo.toml` on clean clones of commits 6ef0ade and f6f2b3f. The array's plate bias
-and the 4 mA tail have changed it since, and the README's results table gives the figures of the
-current circuit from a clean clone of commit 6b93e7f.
+-40 C, high) and ff_cold (1.98 V, -40 C, low). The figures were printed by `signoff run
+signoff/lo.toml` in `.ci/run` on a clean clone of commit 4962426, with the four tank blocks simulated
+from their extracted layout and the rest from the schematic. The phase-noise figures are estimates.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 73.2 | 75.1 | 84.6 | 56.6 |
-| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 83.0 | 91.1 | 82.6 | 58.7 |
-| startup_margin, code 15, 1.4 V | at least 2 | | 2.71 | | |
-| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 1.99998 to 1.99999 | 1.99997 to 1.99998 | 1.99998 to 1.99999 | 1.99998 |
-| iq_error, core, divider and buffers (deg) | within 3 | 0.030 | -0.022 | -0.001 | 0.036 |
-| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -1.13 to 1.37 | | | |
-| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -106.9 | -107.0 | -107.5 | -109.8 |
-| phase_noise_stretch, estimate (dBc/Hz) | at most -100 (stretch) | -106.9 | | | |
-| supply_power after the count window (mW) | at most 40 | 29.6 | | | |
-| macro_typical, whole macro I/Q error (deg) | within 3 | 0.027 | | | |
-| macro_corners, whole macro I/Q error (deg) | within 3 | 0.027 | 0.033 | 0.051 | 0.061 |
-| varactor_reach, own row (MHz) | at least 0 | 93.4 | 21.9 | 174.2 | 128.8 |
-| logic_bench, failures (RTL) | 0 | 0 | | | |
-| logic_reset, unknown outputs (RTL) | 0 | 0 | | | |
-| count_agreement, calibration_time, calibration_band, model_agreement | | pending | | | |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | | pending | | | |
+| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 50.58 | 70.17 | 57.10 | 47.49 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 62.25 | 71.74 | 64.99 | 53.56 |
+| tuning_monotonic, least fall over 0.4 to 1.4 V (MHz/V) | above 0 | 2.9 | 16.6 | 0.1 | 0.1 |
+| tuning_monotonic_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (MHz/V) | above 0 | | | | 31.05, 15.65 |
+| startup_margin, code 15, 1.4 V | at least 2 | | 2.263 | | |
+| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 2 | 2 | 2 | 2 |
+| divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | 1.999 to 2.001 | | | | 2 |
+| counter_clock_ratio, 4.6 to 5.1 GHz | 15.9 to 16.1 | 15.983 to 15.987 | 15.978 to 15.985 | 15.986 to 15.994 | 15.995 to 15.997 |
+| counter_clock_ratio_fast_hot | 15.9 to 16.1 | | | | 15.992 to 15.998 |
+| iq_error (deg) | within 3 | -0.397 | -0.824 | -0.396 | -0.151 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -2.59 to 1.94 | | | |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -111.1 | -106.9 | -111.0 | -114.1 |
+| supply_power after the count window (mW) | at most 40 | 24.25 | | | |
+| macro_typical, macro_corners, whole macro I/Q error (deg) | within 3 | -0.360 | -0.675 | -0.332 | -0.136 |
+| varactor_reach (MHz) | at least 0 | 122.62 | 110.51 | 161.50 | 110.07 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 30.3 |
+| device_stress, peak device voltage of the tank (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
+| device_stress_fast_hot and _slow_high_supply (V) | at most 1.98 | | | 1.98 | 1.62, 1.98 |
+| counter_chain_stress, converter and divide-by-4 (V) | at most 1.98 | 1.730 | 1.550 | 1.695 | 1.905 |
+| counter_chain_stress at 105 C and at ss 1.98 V (V) | at most 1.98 | | | 1.914 | 1.874 |
+| varactor_oxide, gate to n-well (V) | at most 1.98 | 1.566 | 1.384 | 1.512 | 1.697 |
+| varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | at most 1.98 | | | 1.874, 1.746 | 1.697, 1.582 |
+| tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 16.2, 54.4 | 24.3, 59.4 | 19.1, 52.3 | 10.1, 44.2 |
+| logic_bench, logic_reset | 0 | 0 | | | |
 
-The macro bench also reports the transistor count over four reference cycles at code 8 (38, 36, 36
-and 39 at tt, ss_hot, ss_cold and ff_cold, with f_I of 2.406, 2.263, 2.355 and 2.546 GHz) and the
-supply power at every corner (29.6, 22.7, 24.8 and 39.7 mW). The whole of `.ci/run` on a clean clone
-of commit f6f2b3f gave the same figures as on 6ef0ade and took 13 minutes on 8 cores, of which the
-spec check took 12.
+The macro bench counts 37, 36, 36 and 39 clk_div cycles over four reference cycles at code 8
+(tt, ss_hot, ss_cold, ff_cold). The 300-sample mismatch record (`runs/iq_mismatch_300.md`) gives a
+mean of -0.396 deg, a sigma of 0.674 deg and a worst sample of -2.665 deg at tt. The rows of the tank
+model, the calibration on it and the logic's flow are not built yet.
 
 ## Tuning
 
 ![Tuning per code and KVCO at tt](plots/tuning_tt.png)
 
 The curves come from `make datasheet` (transients of the loaded tank at seven control voltages per
-code, tt, schematic), and their points are in `tuning_tt.csv`. The varactor's large-signal C-V puts most
-of its range between 0.8 and 1.1 V, where KVCO at the I output peaks near 460 MHz/V at code 0 and
-300 MHz/V at code 15. Its mean over 0.4 to 1.4 V is about 210 MHz/V at code 0 (tuning bench, tt).
+code, tt, with the drawn blocks from their extracted netlists), and their points are in
+`tuning_tt.csv`. The varactor's large-signal C-V puts most of its range between 0.9 and 1.2 V, where
+KVCO at the I output peaks at 408 MHz/V at code 0 and 289 MHz/V at code 15. Its mean over 0.4 to 1.4 V
+is 151 MHz/V at code 0 and 102 MHz/V at code 15. Below 0.6 V the curve is nearly flat (under 3 MHz/V),
+because the pair is still far from inversion there. The curve falls at every step at every corner
+(row tuning_monotonic). The loop works above 0.9 V, where the band search leaves it.
 
 ## Tuning port
 
@@ -86,14 +94,16 @@ step's charge and the series resistance from its first moment, less the source's
 
 | Corner | Port C at 0.9 V (pF) | Series R at 0.9 V (kohm) | Port C at 1.3 V (pF) | Series R at 1.3 V (kohm) | 90 percent settling, 0.9 and 1.3 V (ns) |
 |---|---|---|---|---|---|
-| tt | 4.24 | 0.70 | 8.65 | 0.92 | 23.1, 41.2 |
-| ss_hot | 5.65 | 1.60 | 9.87 | 1.13 | 29.3, 48.3 |
-| ss_cold | 3.40 | 0.93 | 8.48 | 1.10 | 30.2, 41.5 |
-| ff_cold | 3.39 | not resolved | 7.50 | 0.77 | 24.0, 34.2 |
+| tt | 3.87 | not resolved | 15.49 | 0.54 | 16.2, 54.4 |
+| ss_hot | 5.39 | 0.31 | 16.33 | 0.57 | 24.3, 59.4 |
+| ss_cold | 3.43 | 0.41 | 14.62 | 0.58 | 19.1, 52.3 |
+| ff_cold | 2.97 | not resolved | 13.43 | 0.50 | 10.1, 44.2 |
 
-We design the loop filter for 10 pF behind 1.6 kohm, a pole near 10 MHz. At ff_cold and 0.9 V the
-step moves the VCO by only 2.1 MHz, and the charge's first moment is too small to give a resistance.
-The settling row holds 90 percent of the frequency change within 75 ns at every corner.
+The figures come from the clean-clone run of commit 4962426. We design the loop filter for 17 pF
+behind 0.6 kohm, a pole near 16 MHz. At 0.9 V, where the pair is not yet inverted, the step's charge
+is small and its first moment gives no usable resistance at tt and ff_cold (the bench prints a
+negative value). The settling row holds 90 percent of the frequency change within 75 ns at every
+corner.
 
 ## Layout
 
@@ -144,11 +154,14 @@ which the macro bench uses to count at code 8.
   The stress bench counts this voltage as a device voltage of the varactor and prints it as
   `varactor_body_v`.
 - The tuning, reach and phase-noise benches read the VCO within 8.5 ns of a kick. The settling record
-  (`runs/vco_settling.md`) bounds the error of that early reading at 7.52 MHz over codes 0, 8 and 15
-  at every corner with the earlier varactor. With the current one, a rerun at ff_cold for codes 8 and
-  15 (`runs/vco_settling_follower.md`) gave 10.29 MHz, and the reach need adds 10.3 MHz for it. The
-  other corners have not been rerun. After a code change the frequency is
-  within 1.1 MHz of the end of the run once the 125 ns guard has passed. The record also shows a
-  slower drift of 1 to 5 MHz between 0.5 and 1.1 us, from the tail bias filter.
+  (`runs/vco_settling.md`, every corner, codes 0, 8 and 15, drawn netlists) bounds the error of that
+  early reading at 12.30 MHz, and the reach need adds 12.3 MHz for it. After a code change the
+  frequency is within 1.53 MHz of the end of the run once the 125 ns guard has passed. The record also
+  shows a slower drift of up to 5.8 MHz between 0.5 and 1.1 us, from the tail bias filter.
+- The counter clock chain (second divider, converter and divide-by-4) keeps every device within
+  1.98 V after the first 10 ns of the divider bench (row counter_chain_stress). Its static toggle
+  flops and the converter's inverters have their nfet sources on a floor 0.16 to 0.35 V above vss,
+  so no switching node overshoots past the rating. clk_div itself swings from that floor to slightly
+  above vdd, and the counter's own devices are not simulated.
 - Supply power is the analog supply current after the window has closed. The logic runs in d_cosim,
   which draws no supply current, so its power is not in the figure.
