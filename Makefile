@@ -85,7 +85,19 @@ clean:
 	rm -rf build
 
 # DATASHEET
+# Run in a clean clone after .ci/run: it reads build/signoff of that run, the
+# records in runs/ and its own runs of the drawn tank, and writes doc/datasheet.md.
 # Needs matplotlib, which the tests and the sign-off do not.
+RUN ?= build/signoff
+
 datasheet: build
 	$(VENV)/bin/pip install -q matplotlib
-	$(PYTHON) tools/datasheet.py --corner tt --csv doc/tuning_tt.csv --plot doc/plots/tuning_tt.png
+	mkdir -p build/datasheet
+	for corner in $(CORNERS); do \
+		$(PYTHON) tools/datasheet.py --corner $$corner --csv build/datasheet/tuning_$$corner.csv \
+			--plot build/datasheet/tuning_$$corner.png || exit 1; \
+	done
+	cp build/datasheet/tuning_tt.csv doc/tuning_tt.csv
+	cp build/datasheet/tuning_tt.png doc/plots/tuning_tt.png
+	$(PYTHON) tools/block_power.py --corner tt --out build/datasheet/power_tt.csv
+	$(PYTHON) tools/write_datasheet.py --run $(RUN)

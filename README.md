@@ -68,7 +68,7 @@ point with the tank equation, not a periodic noise analysis.
 | tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 16.2, 54.4 | 24.3, 59.4 | 19.1, 52.3 | 10.1, 44.2 |
 | logic_bench, logic_reset | 0 | 0 | | | |
 
-The macro bench counted 37, 36, 36 and 39 clk_div cycles over four reference cycles at code 8 (tt,
+The macro bench counted 38, 36, 37 and 39 clk_div cycles over four reference cycles at code 8 (tt,
 ss_hot, ss_cold, ff_cold); count_agreement waits for the tank model. `signoff/crossings.toml` met
 its five rows at the crossings where a case once failed (divider range, varactor reach, device stress,
 oxide and the counter chain).
@@ -116,7 +116,7 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `make record-crossings` | each block's shortest bench at every crossing of `sweeps/crossings.toml`, in `runs/` |
 | `make layout` | the drawn blocks' GDS and the reduced netlists that the benches simulate |
 | `make record-mismatch` | 300 mismatch samples of the quadrature bench, in `runs/` |
-| `make datasheet` | tuning curves per code at tt for the datasheet, on the drawn netlists (installs matplotlib) |
+| `make datasheet RUN=build/signoff` | writes `doc/datasheet.md` from a sign-off run (in a clean clone after `.ci/run`), the records and its own tuning and power runs (installs matplotlib) |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, then
 `signoff run signoff/lo.toml` whole, and prints `signoff/pending`.
