@@ -6,13 +6,13 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: all build venv gmid gds netlists layout layout-plots test signoff bench-% record-gate-dc record-power-up record-crossings \
+.PHONY: all build venv gmid model gds netlists layout layout-plots test signoff bench-% record-gate-dc record-power-up record-crossings \
 	record-settling record-mismatch datasheet clean
 
 all: build
 
 # BUILD
-build: venv gmid cosim layout
+build: venv gmid cosim layout model
 
 venv: $(VENV)/installed
 
@@ -27,6 +27,13 @@ build/gmid/nfet_%.csv: tools/gmid.py tools/kit.py signoff/lo.limits.toml | venv
 	$(PYTHON) tools/gmid.py --corner $*
 
 include rtl/rtl.mk
+
+# TANK MODEL
+model: build/model/tank.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # Every drawn block is written by layout/draw.py from its own layout/BLOCK.py.
