@@ -1,7 +1,4 @@
-"""Model bench: the tank model's parameters from block runs at one corner, then the model against the extracted core.
-
-Runs as the command of the bench "model" in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-"""
+"""Model bench: the tank model's parameters from block runs at one corner, then the model against the extracted core."""
 
 import math
 import os
@@ -199,7 +196,7 @@ def tank_runs(runner, name, title, tank):
     return dict(zip(POINTS, zip(frequencies, amplitudes)))
 
 
-LOADED_TANK = [".include $ROOT/benches/loaded_tank.spice", "xtank tank_p tank_n vdd vss loaded_tank"]
+LOADED_TANK = [f".include {ROOT / 'benches' / 'loaded_tank.spice'}", "xtank tank_p tank_n vdd vss loaded_tank"]
 
 
 def model_tank(values):
@@ -237,8 +234,6 @@ def unit(name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    global LOADED_TANK
-    LOADED_TANK = [line.replace("$ROOT", str(ROOT)) for line in LOADED_TANK]
     started = time.time()
 
     values, figures = characterise(runner)
