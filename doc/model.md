@@ -45,7 +45,7 @@ Then the bench runs five kicked transients of the model and five of the extracte
 
 ## Results
 
-The runs are `signoff sim signoff/lo.toml model --corner C -j 1` at each corner, on the extracted layout of vco_core, varactor, cap_array and quad_divider (Magic's capacitance-only extraction, reduced by `make layout`). The inductor and the wires are lumped models in both.
+The runs are `signoff sim signoff/lo.toml model --corner C -j 1` at each corner at commit 2644fd8, on the extracted layout of vco_core, varactor, cap_array and quad_divider (Magic's capacitance-only extraction, reduced by `make layout`). The inductor and the wires are lumped models in both.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The runs are `signoff sim signoff/lo.toml model --corner C -j 1` at each corner,
 | freq_error_1v4_pct, code 8 | -0.74 | -0.49 | -0.83 | -0.88 |
 | amplitude on transistors, code 8 (V, differential peak) | 1.273 | 1.114 | 1.233 | 1.388 |
 | amplitude of the model, code 8 (V) | 1.295 | 1.142 | 1.269 | 1.407 |
-| CPU time of the bench (s) | 68 | 74 | 74 | 74 |
+| CPU time of the bench (s) | 79 | 73 | 79 | 99 |
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
