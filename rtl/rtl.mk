@@ -34,3 +34,8 @@ logic-reset: tests/logic/band_search_reset_tb.sv rtl/band_search.sv
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -o $(LOGIC_DIR)/band_search_reset.vvp $^
 	vvp -n $(LOGIC_DIR)/band_search_reset.vvp
+
+# PLACE AND ROUTE
+.PHONY: flow
+flow:
+	flow/run_flow.sh
