@@ -107,3 +107,56 @@ These are RTL runs, with no model, schematic or layout involved.
 | d_cosim deck, override code 8, 4-cycle window, 305.2 MHz clk_div | ngspice 45 | code 8, count 39 (38.15 expected from the clock) |
 
 Copies of the RTL with one slip each were run through the bench to see that it catches them: no drift allowance (19 failures), no code 0 window (13), no low-end cal_error (14), a 64-cycle reset wait (2), a 3-cycle guard (544), a count not doubled (308) and a target that is never latched (302). A 1-cycle settle before the count is read passes, as it should in RTL, because the count is already still by then.
+
+## Place and route
+
+`make flow` runs `flow/run_flow.sh`, which takes `band_search` through the stock OpenROAD-flow-scripts of the kit on sky130_fd_sc_hd, from synthesis (Yosys with read_slang) to the routed and extracted layout, in build/flow. It then reads the routed design back with both Liberty corners and the extracted parasitics, sets a 5 percent derate (early 0.95, late 1.05) and prints the worst setup and hold slack over both corners, and the violations that detailed routing left. The command bench `flow` in signoff/lo.toml runs it. Every run starts from an empty build/flow, and the script exits non-zero when the flow fails or a figure is missing.
+
+| Corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+The kit has no library at 105 C or 1.62 V, so the slow corner runs at 100 C and 1.60 V.
+
+### Constraints
+
+| Item | Value |
+|---|---|
+| clk_ref | 31.25 ns (32 MHz) |
+| clk_div | 2.762 ns (362 MHz, 5.8 GHz over 16) |
+| clock uncertainty | 0.1 ns setup, 0.05 ns hold |
+| target, override_en, code_override, window_short | input delay 6.25 ns max, 0 min, from clk_ref |
+| outputs | output delay 6.25 ns max, 0 min, to clk_ref, 10 fF load |
+| input drivers | sky130_fd_sc_hd__buf_4, clocks too |
+
+The two clocks are asynchronous groups. These are the only exceptions. Timed with its two clocks alone, the routed netlist has exactly the three crossings below between them.
+
+| Path | Declared by | Reason |
+|---|---|---|
+| state[0] (window) to window_meta | clock groups | two flops on clk_div, window_meta to window_sync is timed at 362 MHz |
+| state[1] (clear) to the asynchronous resets of the counter and of window_meta and window_sync | clock groups | released while the synchronised window is low, so the counter holds |
+| count_low and count_high to count | clock groups | read two reference cycles after the window closes, with the counter still |
+| rst_n to reset_meta and reset_n | false path from the port | asserted asynchronously, released through two flops on clk_ref |
+| cal_start to start_meta | false path from the port | sampled by two flops on clk_ref before its edge is taken |
+
+Note that OpenSTA ignores a set_max_delay between clocks in asynchronous groups, so none of the crossings keeps a bound. Paths from reset_n to the resets of the reference domain are timed as recovery and removal at clk_ref.
+
+### Flow settings
+
+- CORNERS = slow fast, so that the flow repairs both corners.
+- SETUP_SLACK_MARGIN of 0.2 ns and HOLD_SLACK_MARGIN of 0.1 ns.
+- ADDER_MAP_FILE is cleared and ABC_CLOCK_PERIOD_IN_PS is 2762, so that ABC maps the counter's adders for clk_div. With the stock half-adder map the counter missed 362 MHz at the slow corner.
+- 30 percent core utilisation, 1024 cells on a die of 0.021 mm2.
+
+### Results
+
+Routed layout, extracted by OpenRCX, from `signoff sim signoff/lo.toml flow` on commit 0a00924 (Yosys 0.69, OpenROAD 26Q2).
+
+| Figure | Slow | Fast | Reported |
+|---|---|---|---|
+| setup slack (ns) | 0.346 | 1.970 | setup_slack_ns = 0.346 |
+| hold slack (ns) | 0.294 | 0.095 | hold_slack_ns = 0.095 |
+| violations after detailed routing | | | route_violations = 0 |
+
+The worst setup path runs from count_high[0] to count_high[5] on clk_div at the slow corner, and the worst hold paths start at reset_n at the fast corner. The run took 2 min 48 s on 2 cores, of which the flow took 166 s.
