@@ -130,7 +130,7 @@ The kit has no library at 105 C or 1.62 V, so the slow corner runs at 100 C and 
 | outputs | output delay 6.25 ns max, 0 min, to clk_ref, 10 fF load |
 | input drivers | sky130_fd_sc_hd__buf_4, clocks too |
 
-The two clocks are asynchronous groups. These are the only exceptions. Timed with its two clocks alone, the routed netlist has exactly the three crossings below between them.
+The two clocks are asynchronous groups, and the two asynchronous inputs are false paths from their ports. Nothing else is excepted. Timed with its two clocks alone, the routed netlist has exactly the three crossings below between them.
 
 | Path | Declared by | Reason |
 |---|---|---|
