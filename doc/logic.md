@@ -159,4 +159,4 @@ Routed layout, extracted by OpenRCX, from `signoff sim signoff/lo.toml flow` on 
 | hold slack (ns) | 0.294 | 0.095 | hold_slack_ns = 0.095 |
 | violations after detailed routing | | | route_violations = 0 |
 
-The worst setup path runs from count_high[0] to count_high[5] on clk_div at the slow corner, and the worst hold paths start at reset_n at the fast corner. The run took 2 min 48 s on 2 cores, of which the flow took 166 s.
+The worst setup path runs from count_high[0] to count_high[5] on clk_div at the slow corner, and the worst hold paths start at reset_n at the fast corner. The run took 2 min 48 s on 2 cores, of which the flow took 166 s. A second run on commit f72e953 gave the same figures in 3 min 6 s.
