@@ -84,3 +84,47 @@ g_bit1 and g_bit2 are twice and four times g_bit0 within 1 %, and every bench ru
 The model holds within 0.4 % at code 8 from 0.4 to 0.9 V, and within 0.9 % at 1.4 V. It reads 1.5 to 2.1 % high at code 0 and 0.8 to 1.5 % low at code 15, because its capacitances are taken at the code-8 amplitude. The pair swings harder at code 0 (1.43 to 1.59 V) and its capacitance rises, and it swings less at code 15. A band search on the model is therefore exact only near code 8, and the count agreement on transistors checks it there.
 
 At two crossings (the same command with --at) the bench gave -0.38 % at code 8 at ss, 1.98 V, -40 C, res and cap high, and -0.26 % at ff, 1.62 V, 105 C, res and cap low (codes 0 and 15: 2.00 and -1.28 %, 1.26 and -1.02 %).
+
+## Band search on the model
+
+The bench `calibration` (`tools/calibration.py`) runs the whole band search on the tank model at each corner, once for each channel end (target 2.402 and 2.480 GHz at the I output). It first measures the model's parameters again with the model bench's own block runs, so nothing is shared between the two benches. Then it runs the model alone at every code at 0.4, 0.9 and 1.4 V (kicked, 32 periods from 8 ns, 0.5 ps maximum step), and three searches from reset release to cal_done.
+
+| Part of the search deck | Taken as |
+|---|---|
+| tank | the model with the parameters of this run, `tank_inductor` and the tank wires |
+| counter clock | adc_bridge on v(tank_p) - v(tank_n) at 0 V and four d_tff toggles (f_VCO / 16), 1 ps delays |
+| logic | `band_search` in d_cosim (Verilator), outputs 20 ps after the inputs |
+| clk_ref | 32 MHz, 0.5 ns edges, first rising edge at 2 ns |
+| code | dac_bridge to the model's bit pins, 50 ps edges |
+| vctrl | 0.9 V while hold is asserted, 1.4 V otherwise |
+| target | round(f_I / 2 MHz), through adc_bridge |
+
+The three searches are:
+- `search`: reset released at 10 ns with the target of the run;
+- `restart_bias`: reset released with the other channel end, and a cal_start edge with the target of the run 40 reference cycles later, inside the 96-cycle reset wait;
+- `restart_search`: the same with the edge 200 cycles after release, in the second window.
+
+A restart passes (restart_bias_ok, restart_search_ok = 1) when cal_done rises after the edge, cal_error is low and the code is one that a correct search may keep. That is the highest code whose count at 0.9 V, from the model's frequency, gives 2 x count at or above the target plus 3 half counts. Where a code's count lies within one of that threshold either neighbour is accepted, because the count's rounding can change the decision. The same check is printed for the plain search.
+
+search_us is the time from reset release to cal_done. margin_mhz is the distance of the target inside the kept code's range at the I output, the smaller of f_I(0.4 V) minus the target and the target minus f_I(1.4 V), from the model runs at that code.
+
+The searches take a maximum step of 2 ps. The trapezoidal rule reads an LC tank low by about (omega h)^2 / 12, which is 0.03 % at 4.8 GHz and 2 ps (0.2 of a count of 600) and 0.12 % at 4 ps. The bench prints count_error_max, the largest difference of a window's count from f_VCO x 1.25e-7 of the model run at that code, to show that the counts are right.
+
+The runs are `signoff sim signoff/lo.toml calibration --corner C -j 1` at each corner at commit c800836, on the extracted layout of vco_core, varactor, cap_array and quad_divider with the inductor and the wires as lumped models. Every search took four windows, ended with cal_done high and cal_error low, and kept the one code expected from the model's frequencies. Both restarts ended on the same code as the plain search at every corner and target.
+
+| Corner | Target (GHz) | Code kept | search_us | margin_mhz | f_I at 0.4 V (MHz) | f_I at 1.4 V (MHz) | count_error_max | restart_bias_ok | restart_search_ok | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.402 | 7 | 11.867 | 47.52 | 2449.52 | 2313.08 | 0.56 | 1 | 1 | 413 |
+| tt | 2.480 | 5 | 11.867 | 33.49 | 2513.49 | 2366.90 | -0.42 | 1 | 1 | 448 |
+| ss_hot | 2.402 | 4 | 11.867 | 63.90 | 2465.89 | 2305.61 | 0.49 | 1 | 1 | 437 |
+| ss_hot | 2.480 | 2 | 11.867 | 63.18 | 2543.18 | 2368.66 | 0.68 | 1 | 1 | 390 |
+| ss_cold | 2.402 | 5 | 11.867 | 31.94 | 2433.94 | 2284.16 | -0.65 | 1 | 1 | 391 |
+| ss_cold | 2.480 | 3 | 11.867 | 28.97 | 2508.97 | 2346.09 | -0.65 | 1 | 1 | 377 |
+| ff_cold | 2.402 | 11 | 11.867 | 25.47 | 2427.47 | 2316.15 | -1.05 | 1 | 1 | 373 |
+| ff_cold | 2.480 | 8 | 11.867 | 26.62 | 2506.61 | 2384.82 | -0.88 | 1 | 1 | 375 |
+
+The margin is set by the upper end (0.4 V) at every corner, because the search keeps the highest code that still passes at 0.9 V, and the varactor's range lies mostly above 0.9 V. The smallest margin is 25.5 MHz at ff_cold, 2.402 GHz.
+
+count_error_max stays within one count except at ff_cold, 2.402 GHz, where the code-11 window read 605 against 606.05. A window's count is rounded either way by the phase of clk_div against the window, and the 2 ps step reads about 0.04 % low at 5.2 GHz (0.25 of a count), so one count and a little more can occur there. The kept code did not depend on it, because that window passed by 6 half counts.
+
+The searches here need four windows. A search from reset that also counts code 0 (targets above code 0 at 0.9 V) takes 14.1 us by the logic notes, and was not run on the model. Each run takes 373 to 448 s of CPU time, of which the three searches take about 300 s.
