@@ -273,6 +273,39 @@ def mismatch(path, plot):
             f"worst {summary['Worst sample (deg)'].strip()}.")
 
 
+def model_table(run):
+    names = (("freq_error_pct", "code 8, 0.9 V"), ("freq_error_code0_pct", "code 0, 0.9 V"),
+             ("freq_error_code15_pct", "code 15, 0.9 V"), ("freq_error_0v4_pct", "code 8, 0.4 V"),
+             ("freq_error_1v4_pct", "code 8, 1.4 V"))
+    lines = ["| Point | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    figures = {corner: figure_lines(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    for name, point in names:
+        if any(name not in figures[corner] for corner in CORNERS):
+            sys.exit(f"{run}: model figure {name} missing")
+        lines.append(f"| {point} | " + " | ".join(f"{figures[corner][name]:+.2f}" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def calibration_table(run):
+    lines = ["| Corner | Target (GHz) | Code kept | Search (us) | Margin (MHz) | Restart in the bias wait "
+             "| Restart mid-search |", "|---|---|---|---|---|---|---|"]
+    folders = sorted((run / "spec" / "calibration").glob("*_target_*"))
+    if not folders:
+        sys.exit(f"{run}: no calibration runs")
+    for corner in CORNERS:
+        for folder in [f for f in folders if f.name.startswith(corner + "_target_")]:
+            figures = figure_lines(folder / "command.log")
+            needed = ("search_us", "margin_mhz", "restart_bias_ok", "restart_search_ok")
+            if any(name not in figures for name in needed):
+                sys.exit(f"{folder}: calibration figures missing")
+            target = float(folder.name.split("_target_")[1]) / 1e9
+            code = f"{figures['code']:.0f}" if "code" in figures else ""
+            lines.append(f"| {corner} | {target:.3f} | {code} | {figures['search_us']:.3f} "
+                         f"| {figures['margin_mhz']:.2f} | {'ends right' if figures['restart_bias_ok'] == 1 else 'wrong'} "
+                         f"| {'ends right' if figures['restart_search_ok'] == 1 else 'wrong'} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff"),
@@ -296,6 +329,8 @@ def main():
         "PORT": tuning_port_table(run / "lo"),
         "NOISE": phase_noise_table(run / "lo"),
         "MACRO": macro_table(run / "lo"),
+        "MODEL": model_table(run / "lo"),
+        "CALIBRATION": calibration_table(run / "lo"),
         "POWER": power_table(),
         "STRESS": stress_table(run / "lo"),
         "CROSSINGS": crossing_table(run / "crossings"),

@@ -33,13 +33,16 @@ signoff matches against the schematic and its own extraction. The rest of the ma
 schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`). signoff's own tables call every
 figure of a models configuration "schematic"; the four tank blocks are extracted all the same.
 
-The figures below were printed by `.ci/run` on a clean clone of commit 4962426 with an empty HOME and
+The figures below were printed by `.ci/run` on a clean clone of commit 6523538 with an empty HOME and
 CI=true, and are read from `build/signoff/lo/spec/values.csv` of that run. The four block
-configurations and `signoff/crossings.toml` ended SIGNOFF PASS and `signoff/lo.toml` SIGNOFF OPEN, with
-only the rows of the tank model, the calibration on it and the logic's flow open. The whole run took
-12 minutes on 8 cores: the spec check of lo.toml 563 s, its two faults 20 s, the crossings 52 s. Later
-commits add records and documents only. The phase-noise rows are estimates from .noise at the DC
-point with the tank equation, not a periodic noise analysis.
+configurations and `signoff/crossings.toml` ended SIGNOFF PASS and `signoff/lo.toml` SIGNOFF OPEN:
+36 of its 37 rows are met, and count_agreement stands in `signoff/pending`. The whole run took
+19 minutes on 8 cores: the spec check of lo.toml 998 s, its two faults 26 s, the crossings 57 s.
+Later commits add documents only. The phase-noise rows are estimates from .noise at the DC point with
+the tank equation, not a periodic noise analysis. The model and calibration rows come from the
+Verilog-A tank model (`model/tank.va`, `doc/model.md`), whose parameters the bench measures on the
+extracted tank at each corner, and the flow rows from the routed band-search logic (`flow/`,
+`doc/logic.md`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -67,9 +70,16 @@ point with the tank equation, not a periodic noise analysis.
 | varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | at most 1.98 | | | 1.874, 1.746 | 1.697, 1.582 |
 | tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 16.2, 54.4 | 24.3, 59.4 | 19.1, 52.3 | 10.1, 44.2 |
 | logic_bench, logic_reset | 0 | 0 | | | |
+| model_agreement, code 8, 0.9 V (%) | within 1 | -0.31 | -0.31 | -0.34 | -0.39 |
+| calibration_time, 2.402 and 2.480 GHz (us) | at most 20 | 11.87 | 11.87 | 11.87 | 11.87 |
+| calibration_band, 2.402 and 2.480 GHz (MHz) | at least 0 | 47.52, 33.49 | 63.90, 63.18 | 31.94, 28.97 | 25.47, 26.62 |
+| calibration_restart_bias, calibration_restart_search | 1 | 1 | 1 | 1 | 1 |
+| logic_setup_slack, logic_hold_slack, slow and fast Liberty (ns) | at least 0 | 0.346, 0.095 | | | |
+| logic_route_violations | 0 | 0 | | | |
+| count_agreement | within 1 | open | | | |
 
 The macro bench counted 38, 36, 37 and 39 clk_div cycles over four reference cycles at code 8 (tt,
-ss_hot, ss_cold, ff_cold); count_agreement waits for the tank model. `signoff/crossings.toml` met
+ss_hot, ss_cold, ff_cold); count_agreement needs the tank model's count in the same bench, which is not built yet. `signoff/crossings.toml` met
 its five rows at the crossings where a case once failed (divider range, varactor reach, device stress,
 oxide and the counter chain).
 
@@ -116,6 +126,8 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `make record-crossings` | each block's shortest bench at every crossing of `sweeps/crossings.toml`, in `runs/` |
 | `make layout` | the drawn blocks' GDS and the reduced netlists that the benches simulate |
 | `make record-mismatch` | 300 mismatch samples of the quadrature bench, in `runs/` |
+| `make model` | compiles the Verilog-A tank model with OpenVAF into `build/model/` |
+| `make flow` | band_search through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack and violation figures |
 | `make datasheet RUN=build/signoff` | writes `doc/datasheet.md` from a sign-off run (in a clean clone after `.ci/run`), the records and its own tuning and power runs (installs matplotlib) |
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, then
@@ -128,6 +140,9 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `cells/` | one SPICE subcircuit a block; `lo_analog` is the analog top |
 | `benches/` | ngspice decks, one per bench |
 | `rtl/` | band_search and its d_cosim wrapper |
+| `model/` | the Verilog-A tank model |
+| `flow/` | the OpenROAD flow script, configuration and constraints of band_search |
+| `layout/` | the drawing script of the tank's four blocks |
 | `tools/` | gm/ID tables, the model header, measurements and bench post-processing |
 | `tests/` | measurement tests, logic testbenches, planted faults and test cases |
 | `doc/` | datasheet, design review, logic notes, design failures |

@@ -129,6 +129,25 @@ Power by block at tt, code 8, from one transient with a meter in each block's vd
 
 {{POWER}}
 
+## Tank model and calibration
+
+The Verilog-A tank model (`model/tank.va`, `doc/model.md`) takes its parameters at each corner from
+block runs of the extracted tank, made by the model bench in its own run. Its frequency against the
+loaded tank on transistors, model minus transistors, in percent:
+
+{{MODEL}}
+
+The row model_agreement judges code 8 at 0.9 V. Away from code 8 the model holds the pair's
+capacitance at the code-8 amplitude, so it reads high at code 0 and low at code 15.
+
+The calibration bench runs the whole band search (band_search in d_cosim, the divide-by-16 in XSPICE)
+on the tank model from reset release to cal_done, after its own characterisation. The margin is the
+distance of the target inside the kept code's range over 0.4 to 1.4 V at the I output, on the
+model's curve. The two restart cases put a cal_start edge into the bias wait and into the second
+window.
+
+{{CALIBRATION}}
+
 ## I/Q error over mismatch
 
 ![I/Q error histogram](plots/iq_mismatch_300.png)
