@@ -7,7 +7,6 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
 import tank_model  # noqa: E402
 from tank_model import BenchError, Runner, echoed  # noqa: E402
 
@@ -255,8 +254,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasurementError) as error:
-        sys.stderr.write(f"calibration bench failed: {error}\n")
-        sys.exit(1)
+    tank_model.run_bench(main, "calibration bench")

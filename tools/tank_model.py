@@ -256,9 +256,14 @@ def main():
     print(f"bench_wall_s = {time.time() - started:.1f}")
 
 
-if __name__ == "__main__":
+def run_bench(entry, label):
+    """A bench's entry point: a failed simulation or measure ends it with exit 1."""
     try:
-        main()
+        entry()
     except (BenchError, measure.MeasurementError) as error:
-        sys.stderr.write(f"model bench failed: {error}\n")
+        sys.stderr.write(f"{label} failed: {error}\n")
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_bench(main, "model bench")
