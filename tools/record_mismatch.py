@@ -11,6 +11,9 @@ import tomllib
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_run  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lo.toml"
 TARGET = "record-mismatch"
@@ -39,20 +42,16 @@ MULTIPLIER = re.compile(r"\sm\s*=", re.IGNORECASE)
 
 
 def drawn_blocks():
-    """Blocks that the benches simulate from their extraction, with the netlist that each gives."""
+    """Blocks that the benches simulate from their extraction, by their layout key."""
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
-    return {cell["name"]: cell.get("extracted", "").replace("{cell}", cell["name"])
-            for cell in config.get("cell", []) if cell.get("layout")}
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
 
 
-def unscaled_groups(drawn):
+def unscaled_groups():
     """Instances of the drawn netlists whose m is not matched by mult, so their draw is not averaged."""
     found = []
-    for name, netlist in drawn.items():
-        if not netlist:
-            continue
-        path = ROOT / netlist
+    for name, path in ngspice_run.drawn_netlists().items():
         if not path.is_file():
             sys.exit(f"{path}: no netlist; run make layout")
         for line in path.read_text().splitlines():
@@ -132,9 +131,8 @@ def main():
     values, missing = sample_errors(args.work, args.samples)
     if not values:
         sys.exit(f"no sample gave a phase error (signoff sim exit {run.returncode})")
-    drawn = drawn_blocks()
-    write_record(args.out, values, missing, args.samples, command, list(drawn), multiplied_instances(),
-                 unscaled_groups(drawn))
+    write_record(args.out, values, missing, args.samples, command, drawn_blocks(), multiplied_instances(),
+                 unscaled_groups())
     print(f"wrote {args.out}")
     if missing or run.returncode != 0:
         sys.exit(1)
