@@ -7,7 +7,7 @@ CONFIG := signoff/lo.toml
 CROSSINGS := signoff/crossings.toml
 
 .PHONY: all build venv gmid model gds netlists layout layout-plots test signoff bench-% record-gate-dc record-power-up record-crossings \
-	record-settling record-mismatch datasheet clean
+	record-settling record-sensitivity record-mismatch datasheet clean
 
 all: build
 
@@ -83,7 +83,10 @@ record-crossings: build
 	$(PYTHON) tools/record_crossings.py --out runs/crossings.md
 
 record-settling: build
-	$(PYTHON) tools/record_settling.py --out runs/vco_settling.md
+	$(PYTHON) tools/record_settling.py --out runs/vco_settling.md --jobs 2
+
+record-sensitivity: build
+	$(PYTHON) tools/record_sensitivity.py --out runs/input_sensitivity.md
 
 record-mismatch: build
 	$(PYTHON) tools/record_mismatch.py --samples 300 --out runs/iq_mismatch_300.md

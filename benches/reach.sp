@@ -19,17 +19,19 @@ set num_threads=1
 set resultplot = $curplot
 
 * SEARCH
-* Stage 0 keeps the highest code at or above 4.80 GHz plus the 12 MHz drift
-* allowance at 0.9 V, as the band search does, and stage 1 counts code 0 when
-* every bit was rejected. Stage 2 takes that code to 1.4 V and stage 3 the next
-* code at 0.9 V. The loop must then reach one step plus 30 MHz below 0.9 V's
-* frequency (a count of 8 MHz, the 12 MHz allowance and 10 MHz of drift after
-* calibration) plus the settling bound.
+* Stage 0 keeps the highest code at or above 4.824 GHz at 0.9 V, as the band
+* search does for 2.400 GHz: target 1200 half counts plus the 5 half-count
+* allowance, and 2 x count is even, so the count must reach 603. Stage 1 counts
+* code 0 when every bit was rejected. Stage 2 takes that code to 1.4 V and
+* stage 3 the next code at 0.9 V. The kept code's 0.9 V frequency lies up to
+* one step plus the allowance and a count above 4.800 GHz, so the loop must reach
+* one step plus 42 MHz below it (the 24 MHz allowance, one count of 8 MHz and
+* 10 MHz of drift after calibration) plus the settling bound.
 * The points are read within 8.5 ns of the kick, before the slow nodes have
 * settled, so the need adds the largest early error of the settling record
-* (make record-settling). On the drawn blocks' netlists the largest is
-* 12.30 MHz at ff_cold, code 0.
-let target = 4.812e9
+* (make record-settling), read against the VCO 3 us after the start. On the
+* drawn blocks' netlists the largest is 12.30 MHz at ff_cold, code 0.
+let target = 4.824e9
 let settle_bound_mhz = 12.3
 let stage = 0
 let step = 8
@@ -118,7 +120,7 @@ if failed = 0
   echo "reach_mhz = $&reach_mhz"
   if f_next > 0
     let step_mhz = (f_kept - f_next) / 1e6
-    let margin_mhz = reach_mhz - step_mhz - 30 - settle_bound_mhz
+    let margin_mhz = reach_mhz - step_mhz - 42 - settle_bound_mhz
     echo "step_mhz = $&step_mhz"
     echo "margin_mhz = $&margin_mhz"
   else

@@ -16,13 +16,13 @@ module band_search (
 );
 
   // TIMING
-  localparam logic [6:0] BIAS_CYCLES   = 7'd96;
+  localparam logic [7:0] BIAS_CYCLES   = 8'd224;
   localparam logic [5:0] SWITCH_CYCLES = 6'd8;
   localparam logic [5:0] GUARD_CYCLES  = 6'd4;
   localparam logic [5:0] SETTLE_CYCLES = 6'd2;
   localparam logic [5:0] WINDOW_LONG   = 6'd63;  // 64 cycles
   localparam logic [5:0] WINDOW_SHORT  = 6'd3;   // 4 cycles
-  localparam logic [15:0] DRIFT        = 16'd3;  // half counts
+  localparam logic [15:0] DRIFT        = 16'd5;  // half counts
 
   // Window and clear are state bits, so both leave a flop with no decode glitch.
   // The encoding must survive synthesis for the same reason.
@@ -55,12 +55,14 @@ module band_search (
   wire start_edge = start_sync & ~start_last;
 
   // BIAS WAIT
-  logic [6:0] bias_count;
+  // 7 us, so that the varactor's vref_cal filter has settled from 0 V
+  // before the first window, not only the tail bias.
+  logic [7:0] bias_count;
   wire        bias_ready = (bias_count == BIAS_CYCLES);
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n)         bias_count <= '0;
-    else if (!bias_ready) bias_count <= bias_count + 7'd1;
+    else if (!bias_ready) bias_count <= bias_count + 8'd1;
 
   // COUNTER, CLK_DIV DOMAIN
   // clear is released at least one reference cycle before the window opens,

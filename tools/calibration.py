@@ -1,5 +1,6 @@
 """Calibration bench: the band search in d_cosim on the tank model, characterised again at this corner."""
 
+import math
 import os
 import re
 import sys
@@ -20,16 +21,20 @@ RELEASE = 10e-9                     # reset release
 HOLD_VOLTAGE = 0.9
 LOOP_VOLTAGE = 1.4                  # vctrl while hold is low
 CONTROLS = (0.4, 0.9, 1.4)
-DRIFT = 3                           # half counts, as in the RTL
+DRIFT = 5                           # half counts, as in the RTL
 WINDOW = 64 * CYCLE
 SEARCH_STEP = 2e-12                 # max step of the searches
 POINT_STEP = 0.5e-12                # max step of the frequency runs
+COUNT_SLACK = 0.05                  # counts, model frequency in a window against its kicked reading
+CHANNELS = [2.402e9 + 2e6 * index for index in range(40)]   # 2.402 to 2.480 GHz at the I output
 
-# Cases: (reset target, restart target, cal_start edge in reference cycles after release, length in cycles)
+# Cases: (reset target, cal_start edge in reference cycles after release, length in cycles)
+# The search from reset waits 224 cycles for the bias; the restart during a search
+# lands in its second window.
 CASES = {
-    "search": (None, None, 470),
-    "restart_bias": ("other", 40, 470),
-    "restart_search": ("other", 200, 580),
+    "search": (None, None, 600),
+    "restart_bias": ("other", 40, 600),
+    "restart_search": ("other", 328, 708),
 }
 
 
@@ -61,16 +66,41 @@ def code_frequencies(runner, values):
 
 
 def expected_codes(frequencies, target):
-    """Codes that a correct search may keep: the rounding of a count near the threshold allows either neighbour."""
+    """Codes that a correct search may keep, with each count read one low or one high."""
     threshold = half_counts(target) + DRIFT
-    passing = {code: 2 * frequencies[(code, HOLD_VOLTAGE)] * 1.25e-7 - threshold for code in range(16)}
-    codes = set()
-    for definite in (True, False):
-        # highest passing code with the counts rounded one way, then the other
-        slack = -2 if definite else 2
-        kept = [code for code in range(16) if passing[code] >= slack]
-        codes.add(max(kept) if kept else 0)
+    counts = {code: frequencies[(code, HOLD_VOLTAGE)] * 1.25e-7 for code in range(16)}
+    passing = {code: 2 * counts[code] - threshold for code in range(16)}
+    surely = [code for code in range(16) if 2 * math.floor(counts[code] - COUNT_SLACK) >= threshold]
+    possibly = [code for code in range(16) if 2 * math.ceil(counts[code] + COUNT_SLACK) >= threshold]
+    codes = {max(surely) if surely else 0, max(possibly) if possibly else 0}
     return codes, passing
+
+
+def drift_room(frequencies, target):
+    """Room for drift at the VCO both ways, in MHz, at the worst code that the search may keep."""
+    codes, _ = expected_codes(frequencies, target)
+    down = min(frequencies[(code, 0.4)] - 2 * target for code in codes) / 1e6
+    up = min(2 * target - frequencies[(code, 1.4)] for code in codes) / 1e6
+    return down, up, codes
+
+
+def circuit_points(runner, code):
+    """The kept code on the extracted loaded tank at 0.4, 0.9 and 1.4 V, read as the model bench reads it."""
+    body = ["* SUPPLY", "vsupply vdd 0 {vdd}", "vground vss 0 0", "", f".param code={code} vt=0.9", "",
+            *tank_model.LOADED_TANK, "",
+            "* START-UP KICK", "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)"]
+    control = []
+    for control_voltage in CONTROLS:
+        control += [f"alterparam vt = {control_voltage}", "reset", "save v(tank_p) v(tank_n)",
+                    "tran 1p 8.5n 3.5n 2p", "let vd = v(tank_p) - v(tank_n)",
+                    "meas tran t_start when vd=0 rise=2 from=4n", "meas tran t_stop when vd=0 rise=18 from=4n",
+                    "let point_frequency = 16/(t_stop - t_start)", "echo \"point_frequency = $&point_frequency\"",
+                    "destroy all"]
+    text = runner.run("circuit", f"extracted loaded tank at code {code}, 0.4, 0.9 and 1.4 V", "\n".join(body), control)
+    frequencies = echoed(text, "point_frequency")
+    if len(frequencies) != len(CONTROLS):
+        raise BenchError(f"circuit: {len(frequencies)} points measured of {len(CONTROLS)}")
+    return dict(zip(CONTROLS, frequencies))
 
 
 # SEARCH ON THE MODEL
@@ -218,6 +248,14 @@ def main():
     f_high, f_low = frequencies[(code, 0.4)] / 2, frequencies[(code, 1.4)] / 2
     margin = min(f_high - target, target - f_low) / 1e6
 
+    # the kept code on the circuit, at the VCO
+    circuit = circuit_points(runner, code)
+
+    # room for drift over the channels, at the VCO
+    rooms = {channel: drift_room(frequencies, channel) for channel in CHANNELS}
+    worst_down = min(CHANNELS, key=lambda channel: rooms[channel][0])
+    worst_up = min(CHANNELS, key=lambda channel: rooms[channel][1])
+
     print(f"target_half_counts = {half_counts(target)}")
     print(f"search_us = {search_us:.4f}")
     print(f"margin_mhz = {margin:.3f}")
@@ -232,6 +270,22 @@ def main():
     print(f"f_i_code_0v4_mhz = {f_high / 1e6:.2f}")
     print(f"f_i_code_0v9_mhz = {frequencies[(code, 0.9)] / 2e6:.2f}")
     print(f"f_i_code_1v4_mhz = {f_low / 1e6:.2f}")
+    print(f"model_above_target_mhz = {(frequencies[(code, 0.9)] - 2 * target) / 1e6:.2f}")
+    print(f"model_below_target_mhz = {(2 * target - frequencies[(code, 1.4)]) / 1e6:.2f}")
+    print(f"model_room_down_mhz = {(frequencies[(code, 0.4)] - 2 * target) / 1e6:.2f}")
+    print(f"circuit_f_0v4_mhz = {circuit[0.4] / 1e6:.2f}")
+    print(f"circuit_f_0v9_mhz = {circuit[0.9] / 1e6:.2f}")
+    print(f"circuit_f_1v4_mhz = {circuit[1.4] / 1e6:.2f}")
+    print(f"circuit_above_target_mhz = {(circuit[0.9] - 2 * target) / 1e6:.2f}")
+    print(f"circuit_below_target_mhz = {(2 * target - circuit[1.4]) / 1e6:.2f}")
+    print(f"circuit_room_down_mhz = {(circuit[0.4] - 2 * target) / 1e6:.2f}")
+    print(f"circuit_room_mhz = {min(circuit[0.4] - 2 * target, 2 * target - circuit[1.4]) / 1e6:.2f}")
+    print(f"drift_room_down_mhz = {rooms[worst_down][0]:.2f}")
+    print(f"drift_room_up_mhz = {rooms[worst_up][1]:.2f}")
+    print(f"drift_room_mhz = {min(rooms[worst_down][0], rooms[worst_up][1]):.2f}")
+    print(f"# least room down {rooms[worst_down][0]:.2f} MHz at channel {worst_down / 1e9:.3f} GHz, "
+          f"codes {sorted(rooms[worst_down][2])}; least room up {rooms[worst_up][1]:.2f} MHz at channel "
+          f"{worst_up / 1e9:.3f} GHz, codes {sorted(rooms[worst_up][2])}")
     for time_point, window_code, window_count in search["windows"]:
         print(f"# window at {time_point * 1e6:.3f} us: code {window_code}, count {window_count}, "
               f"expected {frequencies[(window_code, HOLD_VOLTAGE)] * 1.25e-7:.2f}")

@@ -25,7 +25,7 @@ LEAVE = 0.5e-6                  # code changes to its partner
 RETURN = 0.65e-6                # and back
 GUARD = 125e-9                  # 4 reference cycles before a search window
 AFTER_GUARD = (RETURN + GUARD, RETURN + GUARD + 100e-9)
-STOP = 1.1e-6
+STOP = 3.0e-6
 FINAL = (STOP - 100e-9, STOP)
 EDGE = 50e-12
 
@@ -72,9 +72,9 @@ def simulate(corner, code, folder):
 
 
 def errors_mhz(result):
-    return {"early": (result["early"] - result["settled"]) / 1e6,
-            "guard": (result["guard"] - result["final"]) / 1e6,
-            "drift": (result["final"] - result["settled"]) / 1e6}
+    return {"early": (result["early"] - result["final"]) / 1e6,
+            "settled": (result["settled"] - result["final"]) / 1e6,
+            "guard": (result["guard"] - result["final"]) / 1e6}
 
 
 # RECORD
@@ -93,12 +93,14 @@ def write_record(path, results, errors, command):
         f"under test, leaves it for its partner code at {ns(LEAVE)} and comes back at {ns(RETURN)}. It lasts "
         f"{ns(STOP)} with a {MAX_STEP * 1e12:g} ps maximum step, made by `make {TARGET}` (`{command}`).", "",
         "The early frequency is read as the tuning and reach benches read it, "
-        f"{ns(EARLY[0])} to {ns(EARLY[1])} after the start, and compared with the settled frequency at "
-        f"{ns(SETTLED[0])} to {ns(SETTLED[1])}. After the code comes back, the frequency in the 100 ns after the "
+        f"{ns(EARLY[0])} to {ns(EARLY[1])} after the start, and compared with the frequency at the end of the run, "
+        f"{ns(FINAL[0])} to {ns(FINAL[1])}, by which time the tail-bias filter (time constant "
+        f"0.4 to 0.6 us) is within about 1 percent of its final value. The reading at {ns(SETTLED[0])} to {ns(SETTLED[1])}, before the code leaves, is given "
+        f"against the end too. After the code comes back, the frequency in the 100 ns after the "
         f"{ns(GUARD)} guard is compared with the end of the run. Frequencies are at the VCO, from rising zero "
         "crossings of tank_p minus tank_n over whole cycles.", "",
-        "| Corner | Code | Partner | f early (GHz) | f settled (GHz) | Early minus settled (MHz) "
-        "| After guard minus end (MHz) | End minus settled (MHz) | CPU (min) |",
+        "| Corner | Code | Partner | f early (GHz) | f end (GHz) | Early minus end (MHz) "
+        "| At 0.4 us minus end (MHz) | After guard minus end (MHz) | CPU (min) |",
         "|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         for code, partner in CODES.items():
@@ -108,8 +110,8 @@ def write_record(path, results, errors, command):
                 continue
             error = errors_mhz(result)
             lines.append(f"| {corner} | {code} | {partner} | {result['early'] / 1e9:.5f} "
-                         f"| {result['settled'] / 1e9:.5f} | {error['early']:+.2f} | {error['guard']:+.2f} "
-                         f"| {error['drift']:+.2f} | {result['cpu_seconds'] / 60:.1f} |")
+                         f"| {result['final'] / 1e9:.5f} | {error['early']:+.2f} | {error['settled']:+.2f} "
+                         f"| {error['guard']:+.2f} | {result['cpu_seconds'] / 60:.1f} |")
     lines.append("")
     if results:
         bound = max(abs(errors_mhz(result)["early"]) for result in results.values())

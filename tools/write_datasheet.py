@@ -287,21 +287,26 @@ def model_table(run):
 
 
 def calibration_table(run):
-    lines = ["| Corner | Target (GHz) | Code kept | Search (us) | Margin (MHz) | Restart in the bias wait "
-             "| Restart mid-search |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Target (GHz) | Code kept | Search (us) | Margin (MHz) | Above target at 0.9 V, model and circuit (MHz) "
+             "| Below target at 1.4 V, model and circuit (MHz) | Room for drift, every channel (MHz) "
+             "| Restart in the bias wait | Restart mid-search |", "|---|---|---|---|---|---|---|---|---|---|"]
     folders = sorted((run / "spec" / "calibration").glob("*_target_*"))
     if not folders:
         sys.exit(f"{run}: no calibration runs")
     for corner in CORNERS:
         for folder in [f for f in folders if f.name.startswith(corner + "_target_")]:
             figures = figure_lines(folder / "command.log")
-            needed = ("search_us", "margin_mhz", "restart_bias_ok", "restart_search_ok")
+            needed = ("code", "search_us", "margin_mhz", "restart_bias_ok", "restart_search_ok", "model_above_target_mhz",
+                      "circuit_above_target_mhz", "model_below_target_mhz", "circuit_below_target_mhz", "drift_room_mhz")
             if any(name not in figures for name in needed):
                 sys.exit(f"{folder}: calibration figures missing")
             target = float(folder.name.split("_target_")[1]) / 1e9
-            code = f"{figures['code']:.0f}" if "code" in figures else ""
-            lines.append(f"| {corner} | {target:.3f} | {code} | {figures['search_us']:.3f} "
-                         f"| {figures['margin_mhz']:.2f} | {'ends right' if figures['restart_bias_ok'] == 1 else 'wrong'} "
+            lines.append(f"| {corner} | {target:.3f} | {figures['code']:.0f} | {figures['search_us']:.3f} "
+                         f"| {figures['margin_mhz']:.2f} "
+                         f"| {figures['model_above_target_mhz']:.1f}, {figures['circuit_above_target_mhz']:.1f} "
+                         f"| {figures['model_below_target_mhz']:.1f}, {figures['circuit_below_target_mhz']:.1f} "
+                         f"| {figures['drift_room_mhz']:.1f} "
+                         f"| {'ends right' if figures['restart_bias_ok'] == 1 else 'wrong'} "
                          f"| {'ends right' if figures['restart_search_ok'] == 1 else 'wrong'} |")
     return "\n".join(lines)
 

@@ -6,6 +6,9 @@ module band_search_tb;
   localparam real REF_PERIOD  = 31250.0;   // ps
   localparam real WINDOW_LONG = 64.0;
   localparam int  TIMEOUT     = 2000;      // reference cycles
+  localparam real BIAS_WAIT   = 224.0;     // reference cycles after reset
+  localparam real DRIFT       = 5.0;       // half counts added to the target
+  localparam real DRIFT_ROOM  = 10.0e6;    // Hz at the VCO, after the worst rounding
 
   // DUT
   logic        clk_ref = 1'b0;
@@ -53,9 +56,17 @@ module band_search_tb;
   // CLOCKS
   always #(REF_PERIOD / 2.0) clk_ref = ~clk_ref;
 
+  // div_shift delays the next edge once, to move the counter clock's phase
+  // against the window.
+  real div_shift = 0.0;
+
   initial begin
     #(1234.5);
-    forever #(8.0e12 / f_vco(code)) clk_div = ~clk_div;
+    forever begin
+      #(8.0e12 / f_vco(code) + div_shift);
+      div_shift = 0.0;
+      clk_div = ~clk_div;
+    end
   end
 
   // BOOKKEEPING
@@ -96,7 +107,7 @@ module band_search_tb;
     check($realtime - code_time >= 4.0 * REF_PERIOD - 1.0,
           $sformatf("guard %0.1f cycles before a window", ($realtime - code_time) / REF_PERIOD));
     if (!dut.override_mode) begin
-      check($realtime - reset_time >= 96.0 * REF_PERIOD,
+      check($realtime - reset_time >= BIAS_WAIT * REF_PERIOD,
             $sformatf("window %0.1f cycles after reset", ($realtime - reset_time) / REF_PERIOD));
       check($realtime - start_time >= 8.0 * REF_PERIOD,
             $sformatf("window %0.1f cycles after the start", ($realtime - start_time) / REF_PERIOD));
@@ -104,11 +115,18 @@ module band_search_tb;
     end
   end
 
-  // Each latched count must be the model's count, rounded either way.
+  // Each latched count must be the model's count, rounded either way. A long
+  // window that reads one high and passes only because of it is counted.
+  int high_passes = 0;
+
   always @(posedge clk_ref) begin
     if (dut.state == dut.DECIDE) begin
       real expected;
       expected = ideal_count(window_code) * (window_was_short ? 4.0 / 64.0 : 1.0);
+      if (!window_was_short && !dut.override_mode && real'(count) > expected
+          && 2.0 * real'(count) >= real'(dut.target_latched) + DRIFT
+          && 2.0 * $floor(expected) < real'(dut.target_latched) + DRIFT)
+        high_passes++;
       counted++;
       check(code == window_code, "code changed during a window");
       check(count >= $floor(expected - 1.0e-6) && count <= $ceil(expected + 1.0e-6),
@@ -167,7 +185,7 @@ module band_search_tb;
     bit         surely_pass[16], surely_fail[16];
     bit         error_allowed, error_required;
     int         band;
-    threshold = real'(goal) + 3.0;
+    threshold = real'(goal) + DRIFT;
     for (band = 0; band < 16; band++) begin
       low_count = $floor(ideal_count(4'(band)) - 1.0e-6);
       high_count = $ceil(ideal_count(4'(band)) + 1.0e-6);
@@ -194,6 +212,12 @@ module band_search_tb;
     end
     check(cal_error ? error_allowed : !error_required,
           $sformatf("%s: target %0d, code %0d, cal_error %0d", name, goal, band, cal_error));
+
+    // The kept code leaves room for the drift after calibration, whatever the rounding.
+    if (!cal_error)
+      check(f_vco(code) - 4.0e6 * real'(goal) >= DRIFT_ROOM,
+            $sformatf("%s: target %0d, code %0d only %0.2f MHz above the target", name, goal, band,
+                      (f_vco(code) - 4.0e6 * real'(goal)) * 1.0e-6));
     check(!hold, {name, ": hold still asserted"});
   endtask
 
@@ -262,11 +286,11 @@ module band_search_tb;
     search("above code 0", half_counts(f_vco(4'd0) / 2.0 + 20.0e6));
     check(code == 4'd0 && cal_error, "above code 0: code 0 with cal_error expected");
     step = (f_vco(4'd14) - f_vco(4'd15)) / 2.0;
-    search("two steps below code 15", half_counts(f_vco(4'd15) / 2.0 - 2.0 * step));
+    search("two steps below code 15", half_counts(f_vco(4'd15) / 2.0 - 2.0 * step - DRIFT * 2.0e6));
     check(code == 4'd15 && cal_error, "two steps below code 15: code 15 with cal_error expected");
-    search("just below code 15", half_counts(f_vco(4'd15) / 2.0 - 0.3 * step));
+    search("just below code 15", half_counts(f_vco(4'd15) / 2.0 - 0.3 * step - DRIFT * 2.0e6));
     check(code == 4'd15 && !cal_error, "just below code 15: code 15 without cal_error expected");
-    search("at code 0", half_counts(f_vco(4'd0) / 2.0 - 12.0e6));
+    search("at code 0", half_counts(f_vco(4'd0) / 2.0 - 6.0e6 - DRIFT * 2.0e6));
     check(code == 4'd0 && !cal_error, "at code 0: code 0 without cal_error expected");
 
     // cal_start during the bias wait
@@ -288,6 +312,21 @@ module band_search_tb;
       check(hold && !cal_done, "mid-search: search not running");
       search($sformatf("restart after %0d cycles", step_cycles[i]), half_counts(2.402e9));
     end
+
+    // Count one high at the threshold
+    // Code 8 is set to a count of 600.4, and each target from 1195 to 1201
+    // half counts is searched at eight phases of the counter clock, so some
+    // windows read 601 where 600 fails and only the high count passes.
+    set_model(4.8032e9 * $sqrt(1.0 + 0.02969 * 8.0), 0.02969, 1.0, 2.0, 4.0, 8.0);
+    high_passes = 0;
+    for (int goal = 1195; goal <= 1201; goal++)
+      for (int phase = 0; phase < 8; phase++) begin
+        div_shift = real'(phase) * 2.0e12 / f_vco(code);
+        search($sformatf("count one high, target %0d, phase %0d", goal, phase), 11'(goal));
+      end
+    check(high_passes > 0, "count one high: no window passed on a high count");
+    $display("high_passes = %0d", high_passes);
+    set_model(5.35e9, 0.02969, 1.0, 2.0, 4.0, 8.0);
 
     // Short window search completes
     window_short = 1'b1;

@@ -37,7 +37,7 @@ schematic with estimated wire loads.
 | ibias | in | 50 uA into the macro | bias from the die's reference |
 | tank_p, tank_n, tank_ct | analog | | external inductor, centre tap at vdd |
 | vctrl | in | 0.4 to 1.4 V | fine tuning from the PLL loop filter |
-| vref_cal | in | 0.9 V | held on the varactor while hold is asserted |
+| vref_cal | in | 0.9 V | bias of the varactor gates at all times, through an internal low-pass; held on the tuning node while hold is asserted |
 | i_p, i_n, q_p, q_n | out | CML, 100 fF load each | LO to the mixers |
 | clk_ref | in | 32 MHz CMOS | reference of the band search |
 | rst_n | in | CMOS | reset, active low, a search starts on release |
@@ -58,7 +58,7 @@ A code bit that is set switches its capacitors in, so a higher code gives a lowe
 | Supply vdd | 1.62 to 1.98 V |
 | Temperature | -40 to 105 C |
 | Control voltage vctrl | 0.4 to 1.4 V |
-| vref_cal | 0.9 V |
+| vref_cal | 0.9 V, noise and drift as in the table of inputs below |
 | ibias | 50 uA into the macro |
 | Reference clk_ref | 32 MHz |
 | Tank inductor | 0.96 nH a half, Q 8 at 4.88 GHz, centre tap at vdd, outside the macro |
@@ -194,19 +194,20 @@ one row on that block alone.
 
 | Step | Reference cycles |
 |---|---|
-| bias wait after reset, before the first search window | 96 |
+| bias wait after reset, before the first search window | 224 |
 | hold settling after `cal_start` | 8 |
 | guard after every code change | 4 |
 | window | 64 (4 with window_short) |
 
 The search reaches its code in 292 reference cycles (9.1 us) after `cal_start` with four windows, and
-in about 452 cycles (14.1 us) from reset with five (logic testbench, RTL). With override_en set, windows repeat after the guard with no bias wait,
+in about 580 cycles (18.1 us) from reset with five (logic testbench, RTL). With override_en set, windows repeat after the guard with no bias wait,
 which the macro bench uses to count at code 8.
 
 ## Notes
 
 - The tail carries 4 mA, under which the tank is current-limited.
 - The tuning, reach and phase-noise benches read the VCO within 8.5 ns of a kick. The settling record
-  (`runs/vco_settling.md`) bounds the error of that early reading, and the reach need adds the bound.
+  (`runs/vco_settling.md`) bounds the error of that early reading against the VCO 3 us after the
+  start, and the reach need adds the bound.
 - Plots: `plots/tuning_tt.png` and `plots/iq_mismatch_300.png` by `make datasheet`, the layout
   pictures by `make layout-plots`.

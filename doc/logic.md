@@ -22,13 +22,13 @@
 
 ## Search
 
-A window of 64 reference cycles (2 us) gives count = f_VCO x 1.25e-7, so 2 x count is in the unit of target. A trial passes when 2 x count is at least target + 3 half counts (the drift allowance, 12 MHz at the VCO). A 4-cycle window is scaled by 32 instead of 2, so a short search compares the same way at a coarser step.
+A window of 64 reference cycles (2 us) gives count = f_VCO x 1.25e-7, so 2 x count is in the unit of target. A trial passes when 2 x count is at least target + 5 half counts (the drift allowance, 20 MHz at the VCO). A count can read one high, which is 8 MHz at the VCO, so the kept code still lies at least 12 MHz above the target and the loop has 10 MHz for drift after calibration. Because 2 x count is even, an even target acts as target + 6 (24 MHz). A 4-cycle window is scaled by 32 instead of 2, so a short search compares the same way at a coarser step.
 
 The search sets bit 3 first and keeps each bit whose trial passes, so it ends on the highest code whose frequency at 0.9 V is not below the target plus the allowance. The loop then only has to raise the control voltage. The bit trials never count code 0, so when every bit is rejected a fifth window counts it.
 
 cal_error is set in two cases:
 - code 0 fails its window, so the target lies above the array;
-- the search ends on code 15 and 2 x count(15) exceeds target + 3 by more than one step, where the step is count(14) minus count(15) from the earlier trials.
+- the search ends on code 15 and 2 x count(15) exceeds target + 5 by more than one step, where the step is count(14) minus count(15) from the earlier trials.
 
 The end code is kept in both cases.
 
@@ -36,7 +36,7 @@ The end code is kept in both cases.
 
 | Step | Reference cycles |
 |---|---|
-| reset release to first window | at least 96 (bias filter) |
+| reset release to first window | at least 224 (tail bias and the varactor's vref_cal filter from 0 V) |
 | cal_start edge to first window | at least 8 (hold switch), and never before the reset wait has passed |
 | code change to window | 4 (guard) |
 | window | 64, or 4 with window_short |

@@ -101,12 +101,16 @@ The bench `calibration` (`tools/calibration.py`) runs the whole band search on t
 
 The three searches are:
 - `search`: reset released at 10 ns with the target of the run;
-- `restart_bias`: reset released with the other channel end, and a cal_start edge with the target of the run 40 reference cycles later, inside the 96-cycle reset wait;
-- `restart_search`: the same with the edge 200 cycles after release, in the second window.
+- `restart_bias`: reset released with the other channel end, and a cal_start edge with the target of the run 40 reference cycles later, inside the 224-cycle reset wait;
+- `restart_search`: the same with the edge 328 cycles after release, in the second window.
 
-A restart passes (restart_bias_ok, restart_search_ok = 1) when cal_done rises after the edge, cal_error is low and the code is one that a correct search may keep. That is the highest code whose count at 0.9 V, from the model's frequency, gives 2 x count at or above the target plus 3 half counts. Where a code's count lies within one of that threshold either neighbour is accepted, because the count's rounding can change the decision. The same check is printed for the plain search.
+A restart passes (restart_bias_ok, restart_search_ok = 1) when cal_done rises after the edge, cal_error is low and the code is one that a correct search may keep. That is the highest code whose count at 0.9 V, from the model's frequency, gives 2 x count at or above the target plus 5 half counts, with the count read one low or one high (0.05 count of slack on each side for the model's own settling), so the set holds one code or two neighbours. The same check is printed for the plain search.
 
 search_us is the time from reset release to cal_done. margin_mhz is the distance of the target inside the kept code's range at the I output, the smaller of f_I(0.4 V) minus the target and the target minus f_I(1.4 V), from the model runs at that code.
+
+The code that the model's search keeps is also run on the extracted loaded tank, three kicked runs at 0.4, 0.9 and 1.4 V read as the model bench reads them. circuit_above_target_mhz is the circuit's frequency at 0.9 V minus the target, and circuit_below_target_mhz the target minus its frequency at 1.4 V, both at the VCO. The first must be at least 12 MHz (the allowance after a count read high) and the second at least 10 MHz (the drift after calibration). The model's figures at the same code are printed beside them (model_above_target_mhz, model_below_target_mhz).
+
+drift_room_mhz is the least room for drift over every channel from 2.402 to 2.480 GHz in 2 MHz steps, taken from the model's curves at every code. For each channel we take each code that the search may keep and the room both ways, f(0.4 V) minus the target and the target minus f(1.4 V) at the VCO, and the row holds the least at 10 MHz or more. circuit_room_mhz gives the same room on the circuit at the kept code of the run's target.
 
 The searches take a maximum step of 2 ps. The trapezoidal rule reads an LC tank low by about (omega h)^2 / 12, which is 0.03 % at 4.8 GHz and 2 ps (0.2 of a count of 600) and 0.12 % at 4 ps. The bench prints count_error_max, the largest difference of a window's count from f_VCO x 1.25e-7 of the model run at that code, to show that the counts are right.
 
