@@ -112,6 +112,63 @@ def test_phase_truncated_record_fails():
         measure.phase_error_deg(time, i_p, i_n, q_p, q_n, cycles=20)
 
 
+# FRACTIONAL COUNT
+
+PERIOD = 3.3e-9
+
+
+def clock_edges(period=PERIOD, phase=0.7e-9, stop=200e-9):
+    return phase + period * np.arange(int((stop - phase) / period) + 1)
+
+
+def test_fractional_count_known_answer():
+    # 125 ns over 3.3 ns is 37.879; an integer count of the same window reads 37 or 38
+    count = measure.fractional_count(50e-9, 175e-9, clock_edges())
+    assert count == pytest.approx(125 / 3.3, rel=1e-9)
+
+
+def test_fractional_count_scales_with_the_clock():
+    half = measure.fractional_count(50e-9, 175e-9, clock_edges(period=PERIOD / 2))
+    double = measure.fractional_count(50e-9, 175e-9, clock_edges(period=2 * PERIOD))
+    assert half == pytest.approx(250 / 3.3, rel=1e-9)
+    assert double == pytest.approx(125 / 6.6, rel=1e-9)
+
+
+def test_fractional_count_swapped_window_fails():
+    with pytest.raises(MeasurementError):
+        measure.fractional_count(175e-9, 50e-9, clock_edges())
+
+
+def test_fractional_count_both_edges_fail():
+    # falling edges mixed into the rising ones, 30 percent of a period later
+    edges = clock_edges()
+    mixed = np.sort(np.concatenate([edges, edges + 0.3 * PERIOD]))
+    with pytest.raises(MeasurementError):
+        measure.fractional_count(50e-9, 175e-9, mixed)
+
+
+def test_fractional_count_missing_edge_fails():
+    edges = clock_edges()
+    with pytest.raises(MeasurementError):
+        measure.fractional_count(50e-9, 175e-9, np.delete(edges, 30))
+
+
+@pytest.mark.parametrize("opening, closing, edges", [
+    (float("nan"), 175e-9, clock_edges()),
+    (50e-9, None, clock_edges()),
+    (50e-9, "175e-9", clock_edges()),
+    (50e-9, 175e-9, []),
+    (50e-9, 175e-9, clock_edges()[::-1]),
+    (50e-9, 175e-9, np.append(clock_edges(), np.nan)),
+    (50e-9, 175e-9, clock_edges(stop=150e-9)),
+    (50e-9, 175e-9, clock_edges()[20:]),
+    (50e-9, 55e-9, clock_edges()),
+])
+def test_fractional_count_bad_input_fails(opening, closing, edges):
+    with pytest.raises(MeasurementError):
+        measure.fractional_count(opening, closing, edges)
+
+
 # WRDATA FILES
 
 def test_read_wrdata_pairs():

@@ -73,6 +73,66 @@ def expected_codes(frequencies, target):
     return codes, passing
 
 
+# SHARED DECK PIECES
+
+def reference_clock():
+    return [
+        "* 32 MHz with its first rising edge at 2 ns, and 0.5 ns edges. A pulse source stopped the runs",
+        "* with too small a timestep when one of its breakpoints met a step cut by d_cosim; this one has none.",
+        f"bclk clk_ref 0 v = {{vdd}}*0.5*(1 + tanh(20*sin(2*pi*{REFERENCE:.6g}*(time - 2n))))",
+    ]
+
+
+def counted_tank(values, control):
+    """The tank model on the code bits b0 to b3 and the control net given, kicked, with clk_div = f_VCO / 16."""
+    settings = " ".join(f"{name}={value:.6g}" for name, value in values.items())
+    return [
+        "* TANK",
+        "xinductor tank_p tank_n vdd tank_inductor",
+        ".model tank_model tank",
+        f"ntank tank_p tank_n {control} b0 b1 b2 b3 vdd vss tank_model {settings}",
+        "xw_tank_p tank_p vss wire len=60",
+        "xw_tank_n tank_n vss wire len=60",
+        "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)", "",
+        "* COUNTER CLOCK",
+        "* The tank's zero crossings clock four toggles, f_VCO / 16 as in the transistor chain.",
+        "etank tank_diff 0 tank_p tank_n 1",
+        "atank [tank_diff] [vco] tank_edge",
+        ".model tank_edge adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p",
+        "aone one high",
+        ".model high d_pullup load=0",
+        "adiv2 one vco NULL NULL div2 NULL toggle",
+        "adiv4 one div2 NULL NULL div4 NULL toggle",
+        "adiv8 one div4 NULL NULL div8 NULL toggle",
+        "adiv16 one div8 NULL NULL clk_div NULL toggle",
+        ".model toggle d_tff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
+    ]
+
+
+def search_logic(inputs, targets):
+    """The band search in d_cosim, counting clk_div from the toggles and driving b0 to b3 and hold.
+
+    inputs are the nets of clk_ref, rst_n, cal_start, override_en, window_short and code_override
+    from bit 0; targets the nets of target from bit 0. A net named low is held at 0 V here.
+    """
+    if len(inputs) != 9 or len(targets) != 11:
+        raise BenchError(f"search logic: {len(inputs)} inputs and {len(targets)} target bits, expected 9 and 11")
+    return [
+        "* LOGIC",
+        "vlow low 0 0",
+        f"aref [{' '.join(inputs)}] [d0 d2 d3 d4 d5 d6 d7 d8 d9] logic_in",
+        f"atarget [{' '.join(targets)}] [{' '.join(f't{bit}' for bit in range(11))}] logic_in",
+        ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        "* d_cosim lists each vector from its MSB: din[20] first, dout[16] first.",
+        f"asearch [{' '.join(f't{bit}' for bit in reversed(range(11)))} d9 d8 d7 d6 d5 d4 d3 d2 clk_div d0]",
+        f"+ [{' '.join(f'o{bit}' for bit in reversed(range(17)))}] search_model",
+        "* The logic answers 20 ps after its inputs, longer than any time step, so that d_cosim never cuts one.",
+        f".model search_model d_cosim simulation=\"{COSIM}\" delay=20p",
+        "aout [o0 o1 o2 o3 o4] [b0 b1 b2 b3 hold] logic_out",
+        ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+    ]
+
+
 # SEARCH ON THE MODEL
 
 def pwl(level_before, level_after, switch, edge=50e-12):
@@ -88,7 +148,6 @@ def search_deck(values, target, case):
     final_target = half_counts(target)
     edge = None if edge_cycles is None else RELEASE + edge_cycles * CYCLE
     stop = RELEASE + cycles * CYCLE
-    settings = " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
     target_sources = []
     for bit in range(11):
@@ -101,46 +160,16 @@ def search_deck(values, target, case):
     lines = [
         "* SUPPLY", "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
         "* REFERENCE, RESET AND START",
-        "* 32 MHz with its first rising edge at 2 ns, and 0.5 ns edges. A pulse source stopped the runs",
-        "* with too small a timestep when one of its breakpoints met a step cut by d_cosim; this one has none.",
-        f"bclk clk_ref 0 v = {{vdd}}*0.5*(1 + tanh(20*sin(2*pi*{REFERENCE:.6g}*(time - 2n))))",
+        *reference_clock(),
         f"vreset rst_n 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 50e-12:.6e} {{vdd}})",
         f"vstart cal_start 0 {start_source}",
         *target_sources, "",
         "* CONTROL VOLTAGE",
         f"* Hold sets {HOLD_VOLTAGE} V; the loop sits at {LOOP_VOLTAGE} V otherwise, so a window counted without hold reads far off.",
         f"bvctrl vctrl 0 v = {LOOP_VOLTAGE} - {LOOP_VOLTAGE - HOLD_VOLTAGE}*v(hold)/{{vdd}}", "",
-        "* TANK",
-        "xinductor tank_p tank_n vdd tank_inductor",
-        ".model tank_model tank",
-        f"ntank tank_p tank_n vctrl b0 b1 b2 b3 vdd vss tank_model {settings}",
-        "xw_tank_p tank_p vss wire len=60",
-        "xw_tank_n tank_n vss wire len=60",
-        "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)", "",
-        "* COUNTER CLOCK",
-        "* The tank's zero crossings clock four toggles, f_VCO / 16 as in the transistor chain.",
-        "etank tank_diff 0 tank_p tank_n 1",
-        "atank [tank_diff] [vco] tank_edge",
-        ".model tank_edge adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p",
-        "aone one high",
-        ".model high d_pullup load=0",
-        "adiv2 one vco NULL NULL div2 NULL toggle",
-        "adiv4 one div2 NULL NULL div4 NULL toggle",
-        "adiv8 one div4 NULL NULL div8 NULL toggle",
-        "adiv16 one div8 NULL NULL clk_div NULL toggle",
-        ".model toggle d_tff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0", "",
-        "* LOGIC",
-        "vlow low 0 0",
-        "aref [clk_ref rst_n cal_start low low low low low low low] [d0 d2 d3 d4 d5 d6 d7 d8 d9 dummy] logic_in",
-        f"atarget [{' '.join(f'target{bit}' for bit in range(11))}] [{' '.join(f't{bit}' for bit in range(11))}] logic_in",
-        ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "* d_cosim lists each vector from its MSB: din[20] first, dout[16] first.",
-        f"asearch [{' '.join(f't{bit}' for bit in reversed(range(11)))} d9 d8 d7 d6 d5 d4 d3 d2 clk_div d0]",
-        f"+ [{' '.join(f'o{bit}' for bit in reversed(range(17)))}] search_model",
-        "* The logic answers 20 ps after its inputs, longer than any time step, so that d_cosim never cuts one.",
-        f".model search_model d_cosim simulation=\"{COSIM}\" delay=20p",
-        "aout [o0 o1 o2 o3 o4] [b0 b1 b2 b3 hold] logic_out",
-        ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+        *counted_tank(values, "vctrl"), "",
+        *search_logic(["clk_ref", "rst_n", "cal_start", "low", "low", "low", "low", "low", "low"],
+                      [f"target{bit}" for bit in range(11)]),
     ]
     outputs = " ".join(f"o{bit}" for bit in range(17))
     control = ["save v(hold)", f"tran 1n {stop:.6e} 0 {SEARCH_STEP:.3g}", f"eprint {outputs} > {case}_logic.txt"]

@@ -12,6 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 
+def quadrature(path, start, stop):
+    """I/Q phase error in degrees and I frequency in Hz from START to STOP of a wrdata file of i_p i_n q_p q_n."""
+    time, (i_p, i_n, q_p, q_n) = measure.read_wrdata(path, 4)
+    keep = time >= start
+    waves = [wave[keep] for wave in (i_p, i_n, q_p, q_n)]
+    error = measure.phase_error_deg(time[keep], *waves, stop=stop)
+    frequency = measure.frequency(time[keep], waves[0] - waves[1], stop=stop)
+    return error, frequency
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("file")
@@ -21,11 +31,7 @@ def main():
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, (i_p, i_n, q_p, q_n) = measure.read_wrdata(folder / args.file, 4)
-    keep = time >= args.start
-    waves = [wave[keep] for wave in (i_p, i_n, q_p, q_n)]
-    error = measure.phase_error_deg(time[keep], *waves, stop=args.stop)
-    frequency = measure.frequency(time[keep], waves[0] - waves[1], stop=args.stop)
+    error, frequency = quadrature(folder / args.file, args.start, args.stop)
     print(f"{args.figure} = {error:.4f}")
     print(f"f_i_ghz = {frequency / 1e9:.5f}")
 

@@ -99,6 +99,40 @@ def frequency(time, wave, cycles=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+# COUNTS
+
+def fractional_count(opening, closing, clock_edges):
+    """Clock periods inside the window from `opening` to `closing`, with sub-count resolution.
+
+    The period is the mean spacing of the first and last rising edges inside
+    the window, so the result is the window's length over that period. The
+    record must hold an edge on each side of the window, and every gap inside
+    it, the two ends included, must be within a quarter of that period.
+    """
+    edges = np.asarray(clock_edges, dtype=float)
+    for name, moment in (("opening", opening), ("closing", closing)):
+        if not (isinstance(moment, (int, float, np.floating)) and math.isfinite(moment)):
+            raise MeasurementError(f"count: window {name} {moment!r} is not a number")
+    if closing <= opening:
+        raise MeasurementError(f"count: window closes at {closing:.6g} s, not after it opens at {opening:.6g} s")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("count: clock edges must be finite and strictly rising in time")
+    if edges.size == 0 or edges[0] >= opening or edges[-1] <= closing:
+        raise MeasurementError(f"count: clock record does not cover the window {opening:.6g} to {closing:.6g} s")
+
+    inside = edges[(edges >= opening) & (edges <= closing)]
+    if inside.size < 3:
+        raise MeasurementError(f"count: {inside.size} clock edges in the window, at least 3 needed")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+
+    # A missing or doubled edge shows as a gap far from the period.
+    gaps = np.concatenate([[inside[0] - opening], np.diff(inside), [closing - inside[-1]]])
+    if np.diff(inside).min() < 0.75 * period or gaps.max() > 1.25 * period:
+        raise MeasurementError(f"count: clock gaps of {gaps.min():.4g} to {gaps.max():.4g} s in the window, "
+                               f"period {period:.4g} s")
+    return (closing - opening) / period
+
+
 # QUADRATURE
 
 def phase_error_deg(time, i_p, i_n, q_p, q_n, cycles=None, stop=None):

@@ -172,14 +172,16 @@ def tuning_port_table(run):
 
 
 def macro_table(run):
-    lines = ["| Corner | f_I at code 8, 0.9 V (GHz) | Count over 4 reference cycles | Supply power (mW) |",
-             "|---|---|---|---|"]
+    names = ("f_i_ghz", "count", "count_model", "count_fraction_transistor", "count_fraction_model", "supply_mw")
+    lines = ["| Corner | f_I at code 8, 0.9 V (GHz) | Count over 4 reference cycles, transistors and model "
+             "| clk_div periods in the window, transistors and model | Supply power (mW) |", "|---|---|---|---|---|"]
     for corner in CORNERS:
-        figures = figure_lines(run / "spec" / "macro" / corner / "run.log")
-        post = figure_lines(run / "spec" / "macro" / corner / "post.log")
-        if "count" not in figures or "supply_mw" not in figures or "f_i_ghz" not in post:
+        figures = figure_lines(run / "spec" / "macro" / corner / "command.log")
+        if any(name not in figures for name in names):
             sys.exit(f"{run}: macro figures missing at {corner}")
-        lines.append(f"| {corner} | {post['f_i_ghz']:.4f} | {figures['count']:.0f} | {figures['supply_mw']:.2f} |")
+        lines.append(f"| {corner} | {figures['f_i_ghz']:.4f} | {figures['count']:.0f}, {figures['count_model']:.0f} "
+                     f"| {figures['count_fraction_transistor']:.3f}, {figures['count_fraction_model']:.3f} "
+                     f"| {figures['supply_mw']:.2f} |")
     return "\n".join(lines)
 
 

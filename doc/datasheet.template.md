@@ -120,7 +120,10 @@ analysis.
 
 The macro bench runs the whole macro on transistors with the band-search logic in d_cosim, at code 8
 with a 4-cycle window. Supply power is the analog supply current after the window has closed; the
-logic draws no supply current in d_cosim, so its power is not in the figure.
+logic draws no supply current in d_cosim, so its power is not in the figure. The same bench
+characterises the tank model at the corner and runs it with the same logic settings and the
+calibration bench's counter. Each side's count is the logic's own, and its clk_div periods in the
+window are read from the first and last edge inside it.
 
 {{MACRO}}
 
