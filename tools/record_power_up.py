@@ -19,15 +19,18 @@ TARGET = "record-power-up"
 
 RAMP = 1e-6
 SOURCE_RESISTANCE = 1.0  # supply source and grid, ohm
-STOP = 5e-6
+STOP = 10.2e-6
 MAX_STEP = 4e-12
 SEGMENT = 20e-9
 WINDOW = 200e-9
-FIRST_WINDOW = RAMP + 3e-6  # 96 reference cycles after reset, released at the end of the ramp
+FIRST_WINDOW = RAMP + 7e-6  # 224 reference cycles after reset, released at the end of the ramp
+COUNT_WINDOW = 2e-6         # 64 reference cycles
+COUNT_TOLERANCE = 0.1       # counts of clk_div
 
 VREF_CAL = 0.9
 VCTRL = 0.6
 GATE_TOLERANCE = 0.01
+QUIET_TOLERANCE = 1e-3
 VTUNE_TOLERANCE = 5e-3
 GATE_LIMIT = 20e-3
 START_FRACTION = 0.1
@@ -38,6 +41,7 @@ SEGMENT_VECTORS = {
     "vtune": ("avg", "v(vtune)"),
     "gate_p": ("avg", "v(xvar.gate_p)"),
     "gate_n": ("avg", "v(xvar.gate_n)"),
+    "quiet": ("avg", "v(xvar.vref_quiet)"),
     "vdd": ("avg", "v(vdd)"),
     "swing": ("pp", "differential"),
 }
@@ -75,9 +79,11 @@ def segment_commands(count):
 def deck(corner, stop):
     vdd = kit.corners()[corner]["vdd"]
     control = ["set num_threads=1",
-               f"save v(vdd) v(vtune) v(xcore.gate) {' '.join(WINDOW_VECTORS.values())}",
+               f"save v(vdd) v(vtune) v(xcore.gate) v(xvar.vref_quiet) {' '.join(WINDOW_VECTORS.values())}",
                f"tran 2p {stop:.6e} 0 {MAX_STEP:.1e}", "set run = $curplot"]
     control += segment_commands(round(stop / SEGMENT))
+    control += ngspice_run.window_commands("count", FIRST_WINDOW, FIRST_WINDOW + COUNT_WINDOW,
+                                           {"tank_p": "v(tank_p)", "tank_n": "v(tank_n)"})
     control += ngspice_run.window_commands("final", stop - WINDOW, stop, WINDOW_VECTORS)
     control.append("quit")
 
@@ -170,8 +176,19 @@ def figures(folder, stop):
     if not final_amplitude > 0.1:
         raise measure.MeasurementError(f"no oscillation at the end, {final_amplitude:.3g} V differential peak")
 
+    # first window's count against the count of the VCO at the end of the run
+    count_time, count_waves = ngspice_run.window(folder, "count", ["tank_p", "tank_n"], FIRST_WINDOW,
+                                                 FIRST_WINDOW + COUNT_WINDOW, MAX_STEP)
+    window_frequency = measure.frequency(count_time, count_waves["tank_p"] - count_waves["tank_n"])
+    final_frequency = measure.frequency(window_time, differential)
+    quiet_final = float(np.mean(segments["quiet"][last]))
+
     above = np.nonzero(amplitude > START_FRACTION * final_amplitude)[0]
     return {
+        "quiet_final": quiet_final,
+        "quiet_settled": settled_after(time, segments["quiet"], quiet_final, QUIET_TOLERANCE),
+        "window_count": window_frequency * COUNT_WINDOW / 16,
+        "settled_count": final_frequency * COUNT_WINDOW / 16,
         "vdd_final": float(np.mean(segments["vdd"][last])),
         "gate_final": gate_final,
         "gate_settled": settled_after(time, segments["gate"], gate_final, GATE_TOLERANCE * gate_final),
@@ -183,7 +200,7 @@ def figures(folder, stop):
         "oscillation_start": float(time[above[0]]) if above.size else None,
         "amplitude_settled": settled_after(time, amplitude, final_amplitude, AMPLITUDE_TOLERANCE * final_amplitude),
         "amplitude": final_amplitude,
-        "frequency": measure.frequency(window_time, differential),
+        "frequency": final_frequency,
     }
 
 
@@ -208,6 +225,8 @@ def criteria(result):
         "hold": result["vtune_settled"] is not None and result["vtune_settled"] <= FIRST_WINDOW,
         "amplitude": result["amplitude_settled"] is not None and result["amplitude_settled"] <= FIRST_WINDOW,
         "gate_dc": gate_dc <= GATE_LIMIT,
+        "vref_filter": result["quiet_settled"] is not None and result["quiet_settled"] <= FIRST_WINDOW,
+        "count": abs(result["window_count"] - result["settled_count"]) <= COUNT_TOLERANCE,
     }
 
 
@@ -226,10 +245,15 @@ def write_record(path, corner, stop, result, error, command):
              f"{MAX_STEP * 1e12:g} ps maximum step and was made by {made_by}.",
              "",
              f"Reset is taken as released at the end of the ramp, so the first search window opens at "
-             f"{FIRST_WINDOW * 1e6:g} us (96 reference cycles later). The tail-mirror gate must be within "
-             f"{GATE_TOLERANCE * 100:g}% of its final value, vtune within {VTUNE_TOLERANCE * 1e3:g} mV of "
+             f"{FIRST_WINDOW * 1e6:g} us (224 reference cycles later). The tail-mirror gate must be within "
+             f"{GATE_TOLERANCE * 100:g}% of its final value, the varactor's filtered vref_cal (vref_quiet) within "
+             f"{QUIET_TOLERANCE * 1e3:g} mV of its final value, vtune within {VTUNE_TOLERANCE * 1e3:g} mV of "
              f"{VREF_CAL} V and the oscillation within {AMPLITUDE_TOLERANCE * 100:g}% of its final amplitude by then, "
              f"and the varactor gate DC within {GATE_LIMIT * 1e3:g} mV of the follower's output (gbias) at the end. "
+             f"The first window counts the VCO from {FIRST_WINDOW * 1e6:g} to "
+             f"{(FIRST_WINDOW + COUNT_WINDOW) * 1e6:g} us; its count, the mean frequency there times "
+             f"{COUNT_WINDOW * 1e6:g} us over 16, must lie within {COUNT_TOLERANCE:g} count of the count at the "
+             f"frequency of the last {WINDOW * 1e9:g} ns. "
              f"Settling times come from {SEGMENT * 1e9:g} ns segment averages, final values from the last "
              f"{WINDOW * 1e9:g} ns.",
              ""]
@@ -247,6 +271,9 @@ def write_record(path, corner, stop, result, error, command):
               f"| Tail-mirror gate, final | {result['gate_final']:.4f} V | |",
               f"| Tail-mirror gate within {GATE_TOLERANCE * 100:g}% | {at(result['gate_settled'])} "
               f"| {by_first_window(result['gate_settled'])} |",
+              f"| Filtered vref_cal (vref_quiet), final | {result['quiet_final']:.4f} V | |",
+              f"| vref_quiet within {QUIET_TOLERANCE * 1e3:g} mV | {at(result['quiet_settled'])} "
+              f"| {by_first_window(result['quiet_settled'])} |",
               f"| vtune, final | {result['vtune_final']:.4f} V | |",
               f"| vtune within {VTUNE_TOLERANCE * 1e3:g} mV of {VREF_CAL} V | {at(result['vtune_settled'])} "
               f"| {by_first_window(result['vtune_settled'])} |",
@@ -255,6 +282,8 @@ def write_record(path, corner, stop, result, error, command):
               f"| {at(result['amplitude_settled'])} | {by_first_window(result['amplitude_settled'])} |",
               f"| Final amplitude, differential peak | {result['amplitude']:.3f} V | |",
               f"| Final frequency at the VCO | {result['frequency'] / 1e9:.5f} GHz | |",
+              f"| Count of the first window | {result['window_count']:.3f} | {verdict[met['count']]} |",
+              f"| Count at the final frequency | {result['settled_count']:.3f} | |",
               f"| Varactor gate_p DC, end | {result['gate_p'] * 1e3:.2f} mV | {verdict[met['gate_dc']]} |",
               f"| Varactor gate_n DC, end | {result['gate_n'] * 1e3:.2f} mV | {verdict[met['gate_dc']]} |",
               f"| Gate bias (gbias), end | {result['bias'] * 1e3:.2f} mV | |",
@@ -272,7 +301,7 @@ def main():
     parser.add_argument("--work", default=None)
     parser.add_argument("--stop", type=float, default=STOP)
     args = parser.parse_args()
-    if args.stop < FIRST_WINDOW + WINDOW:
+    if args.stop < FIRST_WINDOW + COUNT_WINDOW + WINDOW:
         parser.error(f"--stop must reach past the first search window at {FIRST_WINDOW:g} s")
     folder = args.work or str(ngspice_run.ROOT / "build" / "records" / f"power_up_{args.corner}")
     command = shlex.join(["python3", "tools/record_power_up.py", *sys.argv[1:]])
