@@ -11,12 +11,14 @@ vlow low 0 0
 
 * CONTROL
 * The loop drives vctrl through the 10 kohm output of its filter, and the code
-* bits come through the output resistance of their drivers.
+* bits come through the output resistance of their drivers. vref_cal comes
+* through 50 kohm, whose thermal noise (29 nV/rtHz at 27 C) is the least that
+* the datasheet lets vref_cal carry.
 .param code=8 vt=0.9
 vloop loop 0 {vt}
 rloop loop vctrl 10k
 vcal cal 0 0.9
-rcal cal vref_cal 1k
+rcal cal vref_cal 50k
 rhold low hold 1k
 vbit0 bit0 0 {vdd*(code - 2*floor(code/2))}
 vbit1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -211,14 +213,22 @@ if failed = 0
     setplot previous
     let density = onoise_spectrum[0]
     set tune_density = "$&density"
-    noise v(xlo.xvar.gate_p) idrive lin 2 1e6 2e6
+    * The follower's gbias carries what both gates share (vref_cal, the filter,
+    * the follower and its load), and the difference of the gates what each
+    * gate's own resistor adds.
+    noise v(xlo.xvar.gbias) idrive lin 2 1e6 2e6
     setplot previous
     let density = onoise_spectrum[0]
-    set gate_density = "$&density"
+    set common_density = "$&density"
+    noise v(xlo.xvar.gate_p, xlo.xvar.gate_n) idrive lin 2 1e6 2e6
+    setplot previous
+    let density = onoise_spectrum[0]
+    set differential_density = "$&density"
     setplot $resultplot
     let noise_current = $tank_density / z_magnitude
     let tune_noise = $tune_density
-    let gate_noise = $gate_density
+    let gate_common_noise = $common_density
+    let gate_differential_noise = $differential_density
 
     echo "pn_code = $&code"
     echo "pn_vtune_v = $&v_tune"
@@ -229,7 +239,8 @@ if failed = 0
     echo "pn_q_tank = $&q_tank"
     echo "pn_noise_current_a = $&noise_current"
     echo "pn_tune_noise_v = $&tune_noise"
-    echo "pn_gate_noise_v = $&gate_noise"
+    echo "pn_gate_common_noise_v = $&gate_common_noise"
+    echo "pn_gate_differential_noise_v = $&gate_differential_noise"
   end
 end
 * End here, because a batch run would otherwise repeat the .tran card.

@@ -5,13 +5,38 @@
 xcouple_p tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcouple_n tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
+* VREF FILTER
+* vref_cal tunes the VCO through the follower (1.7 MHz per 10 mV at vtune 0.9 V, 5.4 MHz at 1.1 V,
+* tt), so it is filtered ahead of the follower, where the gate pole is left alone.
+* 343 kohm of res_high_po in 15 segments against 2.7 pF of MIM and 0.2 pF of wiring and follower
+* gate: 0.99 us at tt (161 kHz, 16 dB at 1 MHz), 1.18 and 1.27 us at ss_cold and ss_hot, 0.76 us at
+* ff_cold. The resistor's own 75 nV/rtHz reaches the follower as 12 nV/rtHz at 1 MHz, and kT/C is
+* 38 uV rms.
+xfilter_r0 vref vref_1 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r1 vref_1 vref_2 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r2 vref_2 vref_3 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r3 vref_3 vref_4 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r4 vref_4 vref_5 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r5 vref_5 vref_6 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r6 vref_6 vref_7 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r7 vref_7 vref_8 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r8 vref_8 vref_9 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r9 vref_9 vref_10 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r10 vref_10 vref_11 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r11 vref_11 vref_12 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r12 vref_12 vref_13 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r13 vref_13 vref_14 vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_r14 vref_14 vref_quiet vss sky130_fd_pr__res_high_po_0p35 l=22
+xfilter_c0 vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=30
+xfilter_c1 vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=30
+
 * GATE BIAS
-* An nfet_01v8_lvt follower from vref (0.9 V) at 39 to 81 uA sets the gates at 0.35 V at ss_cold and
-* 0.58 V at ff, 1.62 V, 105 C, so the C-V transition moves up with temperature as the pfet threshold
-* falls. The bias stays above the gate swing (0.27 V peak), so the gates never go below 0 V and the
-* oxide to the n-well at vdd stays within the supply. The follower sits in its own p-well (deep n-well) with its body at its source, for a steeper
-* temperature slope and no body effect.
-xfollow vdd vref gbias gbias sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* An nfet_01v8_lvt follower from the filtered vref (0.9 V) at 39 to 81 uA sets the gates at 0.35 V
+* at ss_cold and 0.58 V at ff, 1.62 V, 105 C, so the C-V transition moves up with temperature as the
+* pfet threshold falls. The bias stays above the gate swing (0.27 V peak), so the gates never go below
+* 0 V and the oxide to the n-well at vdd stays within the supply. The follower sits in its own p-well
+* (deep n-well) with its body at its source, for a steeper temperature slope and no body effect.
+xfollow vdd vref_quiet gbias gbias sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 xload gbias vss vss sky130_fd_pr__res_high_po w=2 l=48
 
 * Gate resistors are res_high_po because a MOS pseudo-resistor forward-biases its junction at the

@@ -1,4 +1,4 @@
-"""Draws the varactor: two mirrored pMOS halves with their coupling MIMs, gate resistors and the follower."""
+"""Draws the varactor: two mirrored pMOS halves with their coupling MIMs, gate resistors, the follower and its vref filter."""
 
 import gdstk
 
@@ -30,9 +30,18 @@ GBIAS_BUS = -54.35
 FOLLOWER_Y = -72.0
 LOAD_Y = -59.0
 GBIAS_X, VREF_X, VDD_X, VSS_X = 10.0, 2.0, -10.0, 20.0
-BOTTOM = -84.0
+BOTTOM = -98.0
 # Isolated p-well: the n-well ring lies 0.4 um outside and 1.03 um inside the deep n-well edge.
 PWELL_HALF = (6.8, 7.2)
+
+# VREF FILTER
+# The MIMs flank the follower and the resistor lies under it. Poly, li and met1 must not lie
+# under a MIM, and other met3 keeps 1.34 um from it.
+FILTER_MIM_X = 26.23
+FILTER_MIM_Y = -77.1
+FILTER_RES_Y = -89.05
+FILTER_STRAP_Y = -78.5       # top plates joined on met4, below the vdd via
+FILTER_SEGMENTS = 15
 
 
 def draw(block, devices):
@@ -41,11 +50,15 @@ def draw(block, devices):
     mim = devices.get("cap_mim_m3_1", "varactor_couple", w=17, l=17)
     gate_res = devices.drawn("res_high_po_0p35", "varactor_gate_res", w=1.0, l=3.5, guard=0)
     load_res = devices.drawn("res_high_po_0p35", "varactor_load", w=2.0, l=48, guard=0)
+    filter_res = devices.drawn("res_high_po_0p35", "varactor_filter_res", w=0.35, l=22, guard=0,
+                               nx=FILTER_SEGMENTS)
+    filter_mim = devices.get("cap_mim_m3_1", "varactor_filter_cap", w=22, l=30)
 
     draw_array(block, pfet)
     draw_coupling(block, mim)
     draw_gate_resistors(block, gate_res)
     draw_follower(block, nfet, load_res)
+    draw_filter(block, filter_res, filter_mim)
 
 
 def strips(cell):
@@ -124,8 +137,10 @@ def draw_array(block, pfet):
     block.tap(x0, y0, x1, y0 + 0.5)
     block.tap(x0, y0 + 0.5, x0 + 0.5, y1 - 0.5)
     block.tap(x1 - 0.5, y0 + 0.5, x1, y1 - 0.5)
-    block.via(VSS_X - STRAP, y0, VSS_X + STRAP, y0 + 0.5, "met1", "met3")
-    block.rect("met3", VSS_X - STRAP, BOTTOM, VSS_X + STRAP, y0 + 0.5)
+    for x in (-VSS_X, VSS_X):
+        block.via(x - STRAP, y0, x + STRAP, y0 + 0.5, "met1", "met3")
+        block.rect("met3", x - STRAP, FILTER_MIM_Y, x + STRAP, y0 + 0.5)
+    block.rect("met3", VSS_X - STRAP, BOTTOM, VSS_X + STRAP, FILTER_MIM_Y)
     block.label("vss", "met3", VSS_X, BOTTOM + 0.4)
 
 
@@ -164,13 +179,13 @@ def draw_follower(block, nfet, load):
     left, right, pads = gate_pads(nfet)
     gate_y = max(b[1] for a, b in pads) - 0.115
 
-    # gate rows to vref
+    # gate rows to the filtered vref
     for y in (gate_y, -gate_y):
         block.rect("met1", left, cy + y - 0.115, right, cy + y + 0.115)
         # the via sits off the row's centre, away from the strip ends
         point_via(block, VREF_X, cy + y + (0.045 if y > 0 else -0.045), "met1", "met3")
-    block.rect("met3", VREF_X - STRAP, BOTTOM, VREF_X + STRAP, cy + gate_y + 0.2)
-    block.label("vref", "met3", VREF_X, BOTTOM + 0.4)
+    block.rect("met3", VREF_X - STRAP, FILTER_RES_Y + 6.6, VREF_X + STRAP, cy + gate_y + 0.2)
+    block.label("vref_quiet", "met3", VREF_X, FILTER_STRAP_Y - 2.0)
 
     # sources and the p-well ring to gbias
     ring = max(b[0] for a, b in shapes(nfet, "met1")) - 0.245
@@ -219,3 +234,40 @@ def draw_follower(block, nfet, load):
     block.rect("met2", x - ty0 - 0.9, LOAD_Y + tx0, x - ty0, GBIAS_BUS + 0.4)
     block.rect("met2", x - ty0 - 0.9, GBIAS_BUS - 0.4, -abs(COLUMNS[0]) + GATE_OFFSET, GBIAS_BUS + 0.4)
     block.via(x - by1, LOAD_Y + bx0, x - by0, LOAD_Y + bx1, "met1", "met3")
+
+
+def draw_filter(block, res, mim):
+    # MIMs mirrored about the centre line, bottom-plate strips outwards
+    for side in (-1, 1):
+        x = side * FILTER_MIM_X
+        if side < 0:
+            block.place(mim, x, FILTER_MIM_Y, rotation=180, mirror_x=True)
+        else:
+            block.place(mim, x, FILTER_MIM_Y)
+    reach = FILTER_MIM_X - 11.3
+    block.rect("met4", -reach, FILTER_STRAP_Y - 0.5, reach, FILTER_STRAP_Y + 0.5)
+    block.via(VREF_X - STRAP, FILTER_STRAP_Y - 0.5, VREF_X + STRAP, FILTER_STRAP_Y + 0.5, "met3", "met4")
+
+    # Segments run across the block, turned by 90 degrees, in series end to end.
+    cy = FILTER_RES_Y
+    block.place(res, 0.0, cy, rotation=90)
+    fingers = sorted({snap((a[0] + b[0]) / 2) for a, b in shapes(res, "met1")})
+    (_, _), (_, outer) = max(shapes(res, "met1"), key=lambda b: b[0][1])
+    for i in range(len(fingers) - 1):
+        side = 1 if i % 2 == 0 else -1
+        y0, y1 = cy + fingers[i], cy + fingers[i + 1]
+        block.rect("met1", side * (outer - 0.75), y0 - 0.125, side * outer, y1 + 0.125)
+
+    # vref in at the first segment's left end
+    x = -(outer - 0.4)
+    y = cy + fingers[0]
+    block.rect("met1", x - 0.4, y - 1.6, x + 0.4, y + 0.125)
+    block.via(x - 0.4, y - 1.6, x + 0.4, y - 0.8, "met1", "met3")
+    block.rect("met3", x - STRAP, BOTTOM, x + STRAP, y - 0.8)
+    block.label("vref", "met3", x, BOTTOM + 0.4)
+
+    # last segment's right end up to the follower's gate spine
+    y = cy + fingers[-1]
+    block.rect("met1", outer - 0.75, y - 0.125, outer, y + 1.5)
+    block.rect("met1", VREF_X - 0.4, y + 0.9, outer, y + 1.5)
+    block.via(VREF_X - 0.4, y + 0.7, VREF_X + 0.4, y + 1.5, "met1", "met3")

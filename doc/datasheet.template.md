@@ -99,7 +99,9 @@ every corner (row tuning_monotonic). The loop works above 0.9 V, where the band 
 
 vctrl reaches the varactor through the loop switch of vctrl_mux. The varactor's drains and sources sit
 on vtune with its n-well on vdd, and its gates are biased through 1.5 kohm from a follower of
-vref_cal, so the port looks like a capacitance behind a series resistance. The tuning-port bench
+vref_cal, so the port looks like a capacitance behind a series resistance. vref_cal reaches the
+follower through an RC filter inside the macro (340 kohm, 2.9 pF, 0.99 us at tt, 0.76 to 1.27 us over
+the corners), because it tunes the VCO too. The tuning-port bench
 (code 8, a 50 mV step from a 1 kohm source) takes the capacitance from the step's charge and the
 series resistance from its first moment, less the source's 1 kohm. At 0.9 V, where the pair is not
 yet inverted, the charge is small and its first moment gives no usable resistance.
@@ -111,8 +113,10 @@ yet inverted, the charge is small and its first moment gives no usable resistanc
 The phase-noise figures are estimates at 1 MHz from the carrier at the I output, near 2.44 GHz. The
 tank term takes the noise current across the tank from .noise at the DC point, with the tank's loss
 and Q from a passive copy and the amplitude from a transient. The FM term takes the .noise voltage at
-1 MHz on the tuning node and the varactor gates times the local KVCO. ngspice has no periodic noise
-analysis.
+1 MHz on the tuning node against the mean of the two varactor gates, times the local KVCO. Noise that
+both gates share (vref_cal, its filter, the follower and its load) counts at full power, and only the
+gate resistors' own noise is independent. vref_cal comes through 50 kohm in this bench, so it carries
+that resistor's thermal noise (29 nV/rtHz at 27 C). ngspice has no periodic noise analysis.
 
 {{NOISE}}
 
