@@ -30,9 +30,9 @@ set resultplot = $curplot
 * The points are read within 8.5 ns of the kick, before the slow nodes have
 * settled, so the need adds the largest early error of the settling record
 * (make record-settling), read against the VCO 3 us after the start. On the
-* drawn blocks' netlists the largest is 12.30 MHz at ff_cold, code 0.
+* drawn blocks' netlists the largest is 19.16 MHz at ff_cold, code 0.
 let target = 4.824e9
-let settle_bound_mhz = 12.3
+let settle_bound_mhz = 19.16
 let stage = 0
 let step = 8
 let code = 0

@@ -249,3 +249,85 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        (``varactor-tuning-not-monotonic`` in the failure notes).
      - rows ``tuning_monotonic`` (every corner) and ``tuning_monotonic_fast_hot``; the crossing record
        runs the tuning-shape bench at every crossing
+   * - 30
+     - The calibration rows described the model, not the circuit. The model read 0.4 to 1 percent off
+       at the codes that the search keeps, because it held the pair's capacitance at the code-8
+       amplitude. At ss_cold and 2.480 GHz the model kept code 3 with 28.97 MHz of margin, where the
+       extracted tank counts 620.3 at 0.9 V, fails the trial and keeps code 2.
+     - major
+     - The model carries the pair's capacitance and the varactor's C-V as functions of the amplitude,
+       and the calibration bench runs the kept code on the extracted loaded tank at 0.4, 0.9 and 1.4 V.
+     - rows ``model_agreement_code0``, ``model_agreement_code15``, ``model_agreement_0v4``,
+       ``model_agreement_1v1`` and ``model_agreement_1v4`` (0.25 percent, every corner);
+       ``calibration_circuit_hold_voltage`` and ``calibration_circuit_reach`` (both targets, every corner)
+   * - 31
+     - The count agreement could not see a model error of 2.5 percent. Four reference cycles give a
+       count near 37.7 at tt, so one count is 2.65 percent, and a model that reads 2.5 percent high
+       still counts 38 or 39.
+     - major
+     - The macro bench runs the tank model with the same logic settings beside the transistors and
+       also compares the clk_div periods inside the window, from its first and last edge.
+     - rows ``count_agreement`` and ``count_agreement_fraction`` (within 0.25 count, every corner)
+   * - 32
+     - Count rounding ate the drift allowance. A count can read one high (8 MHz), so 3 half counts
+       left 4 MHz, and at ff_cold only 3.7 to 4.5 MHz lie between 0.9 and 0.4 V. 10 MHz of downward
+       drift after calibration then took the loop to 0.4 V short of the target.
+     - major
+     - Allowance of 5 half counts, which acts as 6 for an even target (``drift-allowance-rounding``
+       in the failure notes).
+     - ``logic_bench`` with a case of a count one high at the threshold and a check of the room above
+       the target at every kept code; row ``calibration_drift_room`` over every channel from 2.402 to
+       2.480 GHz in 2 MHz steps, every corner
+   * - 33
+     - vref_cal was a second tuning port. The follower that biases the varactor gates takes vref_cal
+       at all times: +10 mV moved the VCO +1.7 MHz at 0.9 V and +5.4 MHz at 1.1 V (tt, code 8), and the
+       phase-noise estimate halved the gate noise as if both gates were independent.
+     - major
+     - An RC low-pass of 343 kohm and 2.7 pF ahead of the follower (0.99 us at tt, 0.76 to 1.27 us over
+       the corners), a reset wait of 224 reference cycles, the phase-noise bench fed through 50 kohm
+       with the noise common to both gates at full power, and the noise and drift that vref_cal may
+       carry in the datasheet (``varactor-vref-filter`` in the failure notes).
+     - rows ``phase_noise`` and ``phase_noise_stretch``; ``tuning_port_settling``; the power-up record
+       (first window against the settled count with vref_cal rising from 0 V); the input sensitivity
+       record
+   * - 34
+     - The settling record's settled value still moved. The end of each 1.1 us run had moved the
+       opposite way to the early error by 30 to 60 percent of it, and an exponential through the
+       readings gave 13.9 to 20.7 MHz against the 12.30 MHz bound.
+     - minor
+     - The record runs to 3 us and reads the early error against the end (``settling-record-end`` in
+       the failure notes). The reach need adds the new bound.
+     - ``make record-settling``; rows ``varactor_reach`` and ``varactor_reach_fast_hot``
+   * - 35
+     - No sign-off bench asserted hold. The macro bench runs in override mode, so the calibration
+       switch against the loop filter was covered only by the power-up record.
+     - minor
+     - A hold bench with the loop filter precharged at 0 V and at vdd. It found the loop switch's
+       p-well forward-biased against a filter at 0 V, 31 mV short at ss_cold, so the loop switch's
+       bodies go to the rails while hold is asserted (``hold-loop-switch-body`` in the failure notes).
+     - row ``hold_settled`` (ss_cold and ss_hot)
+   * - 36
+     - Figure sources mislabelled. signoff's values.csv and table.md call every figure of lo.toml
+       "schematic", though the tank blocks are extracted and the model and calibration rows come
+       from the model.
+     - minor
+     - A pending row whose reason starts with 'tool:', and a source column in the README's results
+       table.
+     - ``signoff/pending`` (``figure_sources``); README
+   * - 39
+     - The reach need binds at the lowest code kept, with parity. Target plus 5 half counts acts as
+       plus 6 for an even target, so the fixed need is 42 MHz, and at ff_cold the code for 2.400 GHz
+       can sit near 4.88 GHz, where the varactor gives 0.66 of its code-0 range.
+     - major
+     - The reach bench keeps the code for 2.400 GHz (4.824 GHz at 0.9 V) and needs one step plus
+       42 MHz plus the settling bound.
+     - rows ``varactor_reach`` (every corner), ``varactor_reach_fast_hot`` and the crossings'
+       ``varactor_reach``
+   * - 40
+     - The model tolerance was too loose to matter. 0.5 percent is about 25 MHz, so the ss_cold case
+       of finding 30 (24 MHz) passed, and a 50 mV shift of the C-V midpoint reads 0.06 percent at 1.4 V
+       and 7 to 27 MHz at 0.9 V.
+     - major
+     - 0.25 percent at codes 0, 8 and 15 and at 0.4, 0.9, 1.1 and 1.4 V, with the varactor's C-V
+       taken at the amplitude.
+     - the model rows of finding 30 and ``model_agreement``; the circuit rows of the calibration bench
