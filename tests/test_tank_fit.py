@@ -48,32 +48,17 @@ def test_admittance_short_record_fails():
 
 # PAIR
 
-def test_saturating_pair_known_tanh_both_orders():
-    voltage = np.arange(-1.6, 1.6001, 0.02)
-    current = -9e-3 * 0.22 * np.tanh(voltage / 0.22)
-    for order in (slice(None), slice(None, None, -1)):
-        gm, vsat = tank_fit.saturating_pair(voltage[order], current[order])
-        assert gm == pytest.approx(9e-3, rel=5e-3)
-        assert vsat == pytest.approx(0.22, rel=5e-3)
-
-
-def test_saturating_pair_positive_slope_fails():
-    voltage = np.linspace(-1, 1, 51)
-    with pytest.raises(MeasurementError):
-        tank_fit.saturating_pair(voltage, 1e-3 * np.tanh(voltage / 0.2))
-
-
 def test_describing_conductance_limits():
     assert tank_fit.describing_conductance(9e-3, 0.25, 1e-3) == pytest.approx(-9e-3, rel=1e-4)
     # square-wave limit: 4/pi of the saturated current over the amplitude
     assert tank_fit.describing_conductance(9e-3, 0.001, 1.3) == pytest.approx(-4 / math.pi * 9e-6 / 1.3, rel=2e-3)
 
 
-def test_saturation_for_round_trip():
-    target = tank_fit.describing_conductance(9e-3, 0.27, 1.3)
-    assert tank_fit.saturation_for(9e-3, 1.3, target) == pytest.approx(0.27, rel=1e-6)
-    with pytest.raises(MeasurementError):
-        tank_fit.saturation_for(9e-3, 1.3, -10e-3)
+def test_describing_conductance_of_array_matches_scalar():
+    amplitudes = np.array([0.8, 1.3, 2.0])
+    found = tank_fit.describing_conductance(9e-3, 0.27, amplitudes)
+    for amplitude, value in zip(amplitudes, found):
+        assert value == pytest.approx(tank_fit.describing_conductance(9e-3, 0.27, amplitude), rel=1e-12)
 
 
 def test_amplitude_where_cancels_loss():
@@ -84,7 +69,49 @@ def test_amplitude_where_cancels_loss():
         tank_fit.amplitude_where(amplitudes, conductances, 5e-3)
 
 
+# PAIR IN TRIODE
+
+def triode_record(offsets=(-0.4e9, 0.0, 0.4e9)):
+    amplitude = np.tile(np.arange(0.8, 2.01, 0.2), len(offsets))
+    frequency = 4.8e9 + np.repeat(offsets, 7)
+    depth = tank_fit.triode_depth(amplitude, 1.08, 0.01)
+    offset = frequency - 4.8e9
+    capacitance = 98e-15 + 70e-15 * depth - 10e-15 * depth ** 2 + offset * (5e-24 - 4e-24 * depth)
+    conductance = (tank_fit.describing_conductance(8.5e-3, 0.3, amplitude) + 0.45e-3 * depth
+                   + offset * (-0.11e-12 + 0.2e-12 * depth))
+    return amplitude, frequency, capacitance, conductance
+
+
+def test_triode_fit_round_trip():
+    found = tank_fit.triode_fit(*triode_record(), 4.8e9)
+    assert found["v_knee"] == pytest.approx(1.08, abs=1e-6)
+    assert found["vsat"] == pytest.approx(0.3, abs=1e-6)
+    assert found["gm"] == pytest.approx(8.5e-3, rel=1e-4)
+    assert found["c_triode"] == pytest.approx(70e-15, rel=1e-3)
+    assert found["c_disp"] == pytest.approx(5e-24, rel=1e-3)
+    assert found["g_disp_triode"] == pytest.approx(0.2e-12, rel=1e-3)
+    assert found["c_error"] < 1e-18 and found["g_error"] < 1e-9
+
+
+def test_triode_fit_one_frequency_fails():
+    with pytest.raises(MeasurementError):
+        tank_fit.triode_fit(*triode_record(offsets=(0.0, 0.0)), 4.8e9)
+
+
 # VARACTOR
+
+def test_varactor_surface_round_trip():
+    control = np.repeat([0.4, 0.65, 0.9, 1.0, 1.1, 1.25, 1.4], 3)
+    amplitude = np.tile([1.0, 1.4, 1.8], 7)
+    shape = tank_fit.varactor_shape(control, amplitude, 1.08, -0.01, 0.17, 0.03, 1.3)
+    found = tank_fit.varactor_surface(control, amplitude, 216e-15 + 66e-15 * shape, 36e-6 - 28e-6 * shape, 1.3)
+    low, span, middle, k_middle, width, k_width, g_low, g_span, error = found
+    assert error < 0.01e-15
+    assert (low, span) == (pytest.approx(216e-15, rel=1e-4), pytest.approx(66e-15, rel=1e-3))
+    assert (middle, k_middle) == (pytest.approx(1.08, abs=1e-4), pytest.approx(-0.01, abs=1e-3))
+    assert (width, k_width) == (pytest.approx(0.17, abs=1e-4), pytest.approx(0.03, abs=1e-3))
+    assert (g_low, g_span) == (pytest.approx(36e-6, rel=1e-3), pytest.approx(-28e-6, rel=1e-3))
+
 
 def test_varactor_curve_known_tanh():
     control = np.array([0.4, 0.65, 0.9, 1.15, 1.4])
@@ -99,3 +126,10 @@ def test_varactor_curve_known_tanh():
 def test_varactor_curve_too_few_points_fails():
     with pytest.raises(MeasurementError):
         tank_fit.varactor_curve([0.4, 0.9, 1.4], [1e-13, 2e-13, 3e-13])
+
+
+# SEARCH
+
+def test_nelder_mead_finds_minimum_of_a_bowl():
+    found = tank_fit.nelder_mead(lambda x: (x[0] - 1.2) ** 2 + 3 * (x[1] + 0.4) ** 2 + 1, [0.0, 0.0], [0.1, 0.1], tolerance=1e-12)
+    assert found == pytest.approx([1.2, -0.4], abs=1e-4)
