@@ -7,7 +7,7 @@ module tank(tank_p, tank_n, vctrl, b0, b1, b2, b3, vdd, vss);
     inout tank_p, tank_n;
     input vctrl, b0, b1, b2, b3, vdd, vss;
     electrical tank_p, tank_n, vctrl, b0, b1, b2, b3, vdd, vss;
-    electrical rate, amp;                                                    // dv/dt over omega_ref, amplitude
+    electrical quad, amp;                                                    // leaky integral of v, amplitude
 
     // CAPACITANCE, DIFFERENTIAL
     (* type="instance" *) parameter real c_fixed = 310e-15 from [0:inf);   // pair, divider input and array at code 0
@@ -52,9 +52,10 @@ module tank(tank_p, tank_n, vctrl, b0, b1, b2, b3, vdd, vss);
     (* type="instance" *) parameter real l_tank = 1.9e-9 from (0:inf);      // H, gives f_ref at code 8, 0.9 V and a_ref
     (* type="instance" *) parameter real a_ref = 1.3 from (0:inf);          // V, differential peak
     (* type="instance" *) parameter real tau_amp = 100e-12 from (0:inf);
+    (* type="instance" *) parameter real tau_quad = 2e-9 from (0:inf);
 
     real v, half, on0, on1, on2, on3, a, x, depth, shape, c_var, g_var, c_base;
-    real omega_ref, omega, offset, c_total, g_total, g_bits;
+    real omega_ref, omega, offset, c_total, g_total, g_bits, quadrature;
 
     analog begin
         v = V(tank_p, tank_n);
@@ -90,9 +91,12 @@ module tank(tank_p, tank_n, vctrl, b0, b1, b2, b3, vdd, vss);
         I(tank_p, tank_n) <+ g_total*v - gm*vsat*tanh(v/vsat);
 
         // quadrature amplitude, filtered
-        I(rate) <+ V(rate);
-        I(rate) <+ -ddt(v/omega_ref);
-        I(amp) <+ V(amp) - sqrt(v*v + pow(V(rate)*omega_ref/omega, 2) + 1e-6);
+        // The quadrature is a leaky integral of v, not dv/dt: a bare differentiator under the trapezoidal
+        // rule rings at every rejected step, and the d_cosim events of the band search reject many.
+        I(quad) <+ V(quad) - omega_ref*tau_quad*v;
+        I(quad) <+ ddt(tau_quad*V(quad));
+        quadrature = V(quad)*sqrt(1 + pow(omega*tau_quad, 2))/(omega_ref*tau_quad);
+        I(amp) <+ V(amp) - sqrt(v*v + quadrature*quadrature + 1e-6);
         I(amp) <+ ddt(tau_amp*V(amp));
     end
 endmodule

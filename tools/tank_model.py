@@ -221,8 +221,7 @@ def characterise(runner):
         "f_ref": frequency, "a_ref": amplitude,
     }
     values["l_tank"] = 1 / (omega ** 2 * model_capacitance(values, 8, 0.9, amplitude))
-    figures = {"amplitude_v": amplitude, "frequency_ghz": frequency / 1e9,
-               "c_pair_fit_error_ff": triode["c_error"] * 1e15, "g_pair_fit_error_us": triode["g_error"] * 1e6,
+    figures = {"c_pair_fit_error_ff": triode["c_error"] * 1e15, "g_pair_fit_error_us": triode["g_error"] * 1e6,
                "c_var_fit_error_ff": fit_error * 1e15,
                **{f"c_pair_{level:.1f}_ff".replace(".", "v"): value.imag / (2 * math.pi * FREQUENCY) * 1e15
                   for level, value in zip(AMPLITUDES, pair)},

@@ -6,10 +6,29 @@ The tank model (`model/tank.va`) replaces the VCO core, the varactor, the capaci
 
 With v = V(tank_p, tank_n), the current from tank_p to tank_n is
 
-    i = d/dt[(c_fixed + sum_k c_bit_k on_k + c_var) v] + (g_loss + sum_k g_bit_k on_k) v - gm vsat tanh(v / vsat)
+    i = d/dt[c v] + g v - gm vsat tanh(v / vsat)
+
+    c = c_fixed + sum_k c_bit_k on_k + c_var + c_triode t + c_triode2 t^2 + df (c_disp + c_disp_triode t)
+    g = g_loss + (w / w_ref)^2 sum_k g_bit_k on_k + g_var + g_triode t + df (g_disp + g_disp_triode t)
 
     on_k  = (1 + tanh((V(b_k) - V(vdd)/2) / bit_width)) / 2
-    c_var = c_var_low + c_var_span (1 + tanh((V(vctrl) - v_var_mid) / v_var_width)) / 2
+    t     = v_knee_width ln(1 + exp((a - v_knee) / v_knee_width))
+    s     = (1 + tanh((V(vctrl) - v_var_mid - k_var_mid (a - a_ref)) / (v_var_width + k_var_width (a - a_ref)))) / 2
+    c_var = c_var_low + c_var_span s
+    g_var = g_var_low + g_var_span s
+    w     = 1 / sqrt(l_tank c_base),   w_ref = 2 pi f_ref,   df = (w - w_ref) / (2 pi)
+
+c_base is c without its df term, so w is the tank's resonance as the model's own capacitance gives it. The amplitude a is a state of the model, held on an internal node:
+
+    tau_amp da/dt = sqrt(v^2 + (dv/dt / w)^2) - a
+
+The quadrature sum is the peak of a sine at every instant, so a follows the envelope without a rectifier's ripple. Only the tank's harmonics and the error of w leave a ripple at twice the frequency, 0.6 % peak at code 15 (tt) with tau_amp at 100 ps. dv/dt sits on a second internal node (rate, dv/dt over w_ref). a settles within 3 ns of the kick, before the bench starts reading.
+
+The terms carry what one set of constants missed:
+- t is the pair's triode depth, zero below the knee and a - v_knee above it. The pair's capacitance rises as its devices enter triode (98 fF at 1.0 V to 153 fF at 2.0 V differential peak, tt, with the divider input), and its fundamental conductance falls faster than the tanh's alone.
+- df is the offset of the tank's frequency from f_ref. Below the knee the pair's capacitance rises by about 5 fF/GHz, and less above it.
+- The array's loss grows with the square of frequency, as the loss of a switch in series with its capacitor does (0.86 and 1.22 times its value at 4.45 and 5.3 GHz against 4.81 GHz, tt).
+- The varactor's tanh widens with the amplitude, because the gate swing averages the small-signal C-V. At 0.9 V its capacitance rises by 3 fF from 0.8 to 1.8 V of amplitude (tt).
 
 All capacitances and conductances are differential (half of a single-ended value). A set bit adds its capacitance and loss, so a higher code is a lower frequency. bit_width is 20 mV, which makes a bit change smooth without slowing the solver. The charge form keeps the tank charge-conserving when the code or vctrl moves.
 
@@ -22,68 +41,79 @@ All capacitances and conductances are differential (half of a single-ended value
 
 ## Parameters
 
-The bench `model` (`tools/tank_model.py`, a command bench in `signoff/lo.toml`) measures every parameter again at each corner on the extracted blocks, and then runs the model against the extracted loaded tank. Nothing is shared with other benches.
+The bench `model` (`tools/tank_model.py`, a command bench in `signoff/lo.toml`) measures every parameter again at each corner on the extracted blocks, and then runs the model against the extracted loaded tank. Nothing is shared with other benches. Every block run drives its block by sine sources for 12 periods with a 2 ps maximum step, the step of the tank runs, and takes the fundamental of its current over the last 6. At 1 ps the capacitances read 0.02 to 0.04 % lower.
 
-1. A DC sweep of `vco_core` with its 50 uA bias, tank_p and tank_n moved by plus and minus half of -1.6 to 1.6 V about vdd, gives the differential current (i_p - i_n)/2. gm is its slope at 0 V.
-2. A driven transient at 4.85 GHz drives the core at 0.6 to 2.1 V differential peak, and the inductor, the wires, the divider input, the varactor at 0.9 V and the array at code 8 at 1.2 V. Each block sits between two sine sources about vdd, and the fundamental of its current over 10 periods, after 10 to settle, gives its admittance. The oscillation amplitude at code 8 and 0.9 V is where the pair's fundamental conductance cancels the loss of the rest. The oscillation frequency is the resonance of the inductor (its R and L from its own admittance) with the capacitance at that amplitude. Both are solved together four times, because the inductor's parallel loss falls with the square of frequency.
-3. A second driven transient at that amplitude and frequency takes the core, the divider input, the varactor at 0.4, 0.65, 0.9, 1.15 and 1.4 V, and the array at codes 0, 1, 2, 4 and 8. Each block gives c = Im(Y)/omega and g = Re(Y).
+1. Copies of the loaded tank at code 8 and 0.9 V (core, divider input, varactor, array, wires and inductor) are driven at 4.85 GHz by one floating sine source across the inductor, at 0.8 to 2.0 V differential peak in steps of 0.2 V. The core and the divider input (the pair, below) sit behind one pair of zero-volt probes, and the varactor, the array and the wires (the load) behind another. The inductor is driven alone too, for its R and L. The amplitude at code 8 and 0.9 V is where the pair's fundamental conductance cancels the load's and the inductor's, and the frequency is the inductor's resonance with the pair and load at that amplitude. Both are solved together four times, because the inductor's parallel loss falls with the square of frequency. They become a_ref and f_ref.
+2. Copies at 0.91 and 1.09 times f_ref (near codes 15 and 0) are driven at 1.0, 1.3, 1.6 and 1.9 V.
+3. The varactor alone at 0.4, 0.65, 0.9, 1.0, 1.1, 1.25 and 1.4 V, each at 1.0, 1.4 and 1.8 V of amplitude, and the array alone at codes 0, 1, 2, 4 and 8 at a_ref, are driven at f_ref between two sources about vdd.
 
 | Parameter | Taken as |
 |---|---|
-| c_fixed | core + divider input + array at code 0 |
+| c_fixed | the pair's capacitance at the knee and f_ref (the fit's constant) + array at code 0 |
 | c_bit_k, g_bit_k | array at code 2^k less the array at code 0 |
-| c_var_low, c_var_span, v_var_mid, v_var_width | least-squares fit to the five varactor points |
-| g_loss | divider input + array at code 0 + varactor at 0.9 V |
-| gm | slope of the DC sweep at 0 V |
-| vsat | the value at which the tanh's fundamental conductance at the oscillation amplitude equals the core's |
+| g_loss | array at code 0 |
+| c_var_low, c_var_span, v_var_mid, v_var_width, k_var_mid, k_var_width, g_var_low, g_var_span | fit to the 21 varactor runs: a tanh fit at the amplitude nearest a_ref as the start, then Nelder-Mead on the RMS capacitance error, with the capacitance and conductance coefficients by least squares |
+| v_knee, v_knee_width, vsat | grid search over the 15 pair runs (knee 0.6 to 1.5 V, width 10 to 400 mV, vsat 0.1 to 0.6 V) for the least RMS error of c over 0.2 fF plus that of g over 8 uS |
+| c_triode, c_triode2, c_disp, c_disp_triode, gm, g_triode, g_disp, g_disp_triode | least squares at that knee and vsat, with the tanh's describing function scaled by gm |
+| f_ref, a_ref | the solve of step 1 |
+| l_tank | 1 / (w_ref^2 c_base) at code 8, 0.9 V and a_ref |
+| tau_amp | 100 ps, fixed |
 
-Two choices differ from the obvious ones:
-- The blocks are driven at the predicted amplitude, not at a fixed one, because the pair's capacitance rises as it enters triode (78 fF at 1.0 V, 87 fF at 1.2 V, 114 fF at 1.6 V at tt). With every block at 1.2 V and 4.85 GHz the model read 0.34 % high at code 8 and 2.5 % high at code 0 at tt. With the amplitude solved at 4.85 GHz only, it read 0.83 % low at ss_cold, because the tank there runs at 4.68 GHz with 7 % more inductor loss, and the amplitude came out 7 % high.
-- vsat comes from the core's fundamental, not from the end of the DC sweep. At 4.8 GHz the pair delivers more fundamental current than its DC limit of half the tail current (the tail node's capacitance supplies the peaks), so the DC value (printed as vsat_dc_v) gave a model amplitude about 10 % below the transistors'. The model's frequency hardly depends on vsat.
+The two tolerances weigh the pair's fits by their effect on frequency: 8 uS moves the amplitude by about 3 mV, and so the pair's capacitance by about 0.2 fF. The varactor's width is kept above 10 mV for amplitudes from 0 to 2.5 V, start-up included.
 
-Then the bench runs five kicked transients of the model and five of the extracted loaded tank (`benches/loaded_tank.spice`), at code 8 and 0.9 V, codes 0 and 15 at 0.9 V, and code 8 at 0.4 and 1.4 V. Each is read as the tuning bench reads it: the same 50 fC kick, and 16 periods of v(tank_p) - v(tank_n) from 4 ns. freq_error_pct is the model minus the transistors, over the transistors, at code 8 and 0.9 V. The row model_agreement holds it within -1 to 1 %.
+Three choices differ from the obvious ones:
+- The pair is measured inside copies of the loaded tank, not between two sources about vdd. In the tank its tail current at twice the frequency moves the common mode by about 20 mV, and the pair reads 1.5 fF and 60 uS less at the code-8 amplitude, and 5 fF less at 1.8 V (see the failure note "Tank model: the pair characterised with its common mode held"). The code does not change this, so one code serves. Each copy runs in a deck of its own, because seven copies in one deck took 18 s of CPU against 1.2 s for one.
+- gm is fitted with the rest, as the small-signal limit of the pair's fundamental at the tank's frequency (8.5 mS at tt), not taken from a DC sweep (9.2 mS). With the DC value the conductance fit left 82 uS of error near 1.0 V, against 29 uS.
+- The blocks are driven at the solved amplitude and frequency. With every block at 1.2 V and 4.85 GHz the first model read 2.5 % high at code 0 at tt, and with the amplitude solved at 4.85 GHz only it read 0.83 % low at ss_cold, where the tank runs at 4.68 GHz with 7 % more inductor loss.
+
+Then the bench runs six kicked transients of the model and six of the extracted loaded tank (`benches/loaded_tank.spice`): code 8 at 0.9 V, codes 0 and 15 at 0.9 V, and code 8 at 0.4, 1.1 and 1.4 V. Each is read as the tuning bench reads it, with the same 50 fC kick and 16 periods of v(tank_p) - v(tank_n) from 4 ns. freq_error_pct and freq_error_code0_pct, freq_error_code15_pct, freq_error_0v4_pct, freq_error_1v1_pct and freq_error_1v4_pct are the model minus the transistors, over the transistors. The row model_agreement holds the first within -1 to 1 %, and the rows model_agreement_code0, _code15, _0v4, _1v1 and _1v4 hold the others within -0.25 to 0.25 %. span_model_mhz is the model's frequency at code 0 less that at code 15, both at 0.9 V, and bench_cpu_s the CPU time of all the bench's ngspice runs.
 
 ## Results
 
-The runs are `signoff sim signoff/lo.toml model --corner C -j 1` at each corner at commit 2644fd8, on the extracted layout of vco_core, varactor, cap_array and quad_divider (Magic's capacitance-only extraction, reduced by `make layout`). The inductor and the wires are lumped models in both.
+The runs are `signoff sim signoff/lo.toml model --corner C` at each corner at commit 5395cc4, on the extracted layout of vco_core, varactor, cap_array and quad_divider (Magic's capacitance-only extraction, reduced by `make layout`). The inductor and the wires are lumped models in both.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | VCO on transistors, code 8, 0.9 V (GHz) | 4.8223 | 4.5959 | 4.6761 | 5.0234 |
-| model, code 8, 0.9 V (GHz) | 4.8072 | 4.5818 | 4.6600 | 5.0038 |
-| freq_error_pct, code 8, 0.9 V | -0.31 | -0.31 | -0.34 | -0.39 |
-| freq_error_code0_pct, 0.9 V | 1.72 | 1.72 | 2.12 | 1.52 |
-| freq_error_code15_pct, 0.9 V | -1.25 | -0.77 | -1.21 | -1.47 |
-| freq_error_0v4_pct, code 8 | -0.25 | -0.18 | -0.37 | -0.34 |
-| freq_error_1v4_pct, code 8 | -0.74 | -0.49 | -0.83 | -0.88 |
-| amplitude on transistors, code 8 (V, differential peak) | 1.273 | 1.114 | 1.233 | 1.388 |
-| amplitude of the model, code 8 (V) | 1.295 | 1.142 | 1.269 | 1.407 |
-| CPU time of the bench (s) | 79 | 73 | 79 | 99 |
+| model, code 8, 0.9 V (GHz) | 4.8188 | 4.5970 | 4.6732 | 5.0198 |
+| freq_error_pct, code 8, 0.9 V | -0.073 | 0.025 | -0.061 | -0.072 |
+| freq_error_code0_pct, 0.9 V | -0.011 | -0.087 | -0.118 | 0.003 |
+| freq_error_code15_pct, 0.9 V | 0.047 | -0.148 | -0.135 | -0.073 |
+| freq_error_0v4_pct, code 8 | -0.077 | 0.007 | -0.060 | -0.058 |
+| freq_error_1v1_pct, code 8 | -0.097 | 0.101 | -0.092 | -0.136 |
+| freq_error_1v4_pct, code 8 | -0.060 | 0.035 | -0.018 | -0.055 |
+| span_model_mhz | 757.2 | 812.9 | 828.7 | 704.6 |
+| amplitude, code 0, transistors / model (V, differential peak) | 1.513 / 1.544 | 1.425 / 1.444 | 1.509 / 1.539 | 1.586 / 1.624 |
+| amplitude, code 8, transistors / model (V) | 1.273 / 1.279 | 1.114 / 1.113 | 1.233 / 1.231 | 1.388 / 1.413 |
+| amplitude, code 15, transistors / model (V) | 1.107 / 1.101 | 0.900 / 0.891 | 1.032 / 1.012 | 1.251 / 1.257 |
+| bench_cpu_s | 43.1 | 39.7 | 40.2 | 37.4 |
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| c_fixed (fF) | 225.8 | 230.1 | 225.3 | 224.7 |
-| c_bit0 (fF) | 13.35 | 15.70 | 15.84 | 11.20 |
-| c_bit1 (fF) | 26.71 | 31.41 | 31.68 | 22.39 |
-| c_bit2 (fF) | 53.41 | 62.82 | 63.36 | 44.78 |
-| c_bit3 (fF) | 106.75 | 125.56 | 126.63 | 89.48 |
-| c_var_low (fF) | 216.2 | 235.5 | 237.7 | 197.2 |
-| c_var_span (fF) | 66.1 | 76.8 | 74.7 | 56.4 |
-| v_var_mid (V) | 1.083 | 1.000 | 1.167 | 1.183 |
-| v_var_width (V) | 0.171 | 0.193 | 0.130 | 0.156 |
-| g_loss (uS) | 84.2 | 70.9 | 87.0 | 98.4 |
-| g_bit0 (uS) | 22.1 | 43.5 | 28.5 | 10.6 |
-| g_bit3 (uS) | 175.4 | 345.2 | 226.0 | 84.1 |
-| gm (mS) | 9.20 | 8.21 | 10.41 | 12.57 |
-| vsat (V) | 0.271 | 0.314 | 0.253 | 0.192 |
-| amplitude of the block runs (V) | 1.308 | 1.127 | 1.268 | 1.430 |
-| frequency of the block runs (GHz) | 4.812 | 4.577 | 4.659 | 5.017 |
+| c_fixed (fF) | 209.7 | 223.8 | 213.1 | 193.4 |
+| c_bit0 (fF) | 13.36 | 15.71 | 15.84 | 11.20 |
+| c_bit3 (fF) | 106.78 | 125.59 | 126.67 | 89.51 |
+| c_var_low (fF) | 216.2 | 235.6 | 237.7 | 197.4 |
+| c_var_span (fF) | 66.3 | 77.2 | 76.1 | 55.4 |
+| v_var_mid (V) | 1.083 | 1.003 | 1.168 | 1.176 |
+| v_var_width (V) | 0.171 | 0.196 | 0.143 | 0.144 |
+| k_var_width | 0.026 | 0.022 | 0.037 | 0.031 |
+| v_knee (V) | 1.08 | 1.08 | 1.12 | 1.06 |
+| c_triode (fF/V) | 68.7 | 60.4 | 76.8 | 87.2 |
+| c_disp (fF/GHz) | 4.96 | 6.15 | 6.60 | 3.60 |
+| gm (mS) | 8.49 | 8.90 | 7.95 | 8.59 |
+| vsat (V) | 0.30 | 0.28 | 0.33 | 0.30 |
+| g_triode (mS/V) | 0.443 | 0.454 | 0.459 | 0.403 |
+| g_loss (uS) | 35.3 | 32.7 | 35.2 | 38.4 |
+| g_bit3 (uS) | 176.5 | 347.3 | 227.5 | 84.7 |
+| a_ref (V) | 1.280 | 1.102 | 1.230 | 1.406 |
+| f_ref (GHz) | 4.824 | 4.591 | 4.674 | 5.033 |
+| l_tank (nH) | 1.968 | 1.982 | 1.973 | 1.963 |
+| largest error of the pair's c fit (fF) | 0.60 | 0.51 | 0.78 | 0.22 |
+| largest error of the pair's g fit (uS) | 29 | 29 | 29 | 25 |
+| largest error of the varactor fit (fF) | 1.12 | 0.75 | 1.01 | 0.54 |
 
-g_bit1 and g_bit2 are twice and four times g_bit0 within 1 %, and every bench run prints them. The largest error of the varactor fit is 0.49 fF.
-
-The model holds within 0.4 % at code 8 from 0.4 to 0.9 V, and within 0.9 % at 1.4 V. It reads 1.5 to 2.1 % high at code 0 and 0.8 to 1.5 % low at code 15, because its capacitances are taken at the code-8 amplitude. The pair swings harder at code 0 (1.43 to 1.59 V) and its capacitance rises, and it swings less at code 15. A band search on the model is therefore exact only near code 8, and the count agreement on transistors checks it there.
-
-At two crossings (the same command with --at) the bench gave -0.38 % at code 8 at ss, 1.98 V, -40 C, res and cap high, and -0.26 % at ff, 1.62 V, 105 C, res and cap low (codes 0 and 15: 2.00 and -1.28 %, 1.26 and -1.02 %).
+Every bench run prints the remaining parameters. The model holds within 0.15 % at every point and corner, with the largest errors at code 15 at ss_hot (-0.15 %) and at 1.1 V at ff_cold (-0.14 %). The span from code 0 to code 15 agrees with the transistors' within 0.52 % (3.7 MHz, ff_cold) at every corner. The varactor's fit leaves up to 1.1 fF near 1.0 and 1.25 V, where the large-signal curve is not quite a tanh. The model's peak reads 1.3 to 2.4 % above the transistors' at code 0 and up to 1.9 % below at code 15, while its frequency there agrees within 0.15 %.
 
 ## Band search on the model
 
