@@ -276,7 +276,7 @@ def mismatch(path, plot):
 def model_table(run):
     names = (("freq_error_pct", "code 8, 0.9 V"), ("freq_error_code0_pct", "code 0, 0.9 V"),
              ("freq_error_code15_pct", "code 15, 0.9 V"), ("freq_error_0v4_pct", "code 8, 0.4 V"),
-             ("freq_error_1v4_pct", "code 8, 1.4 V"))
+             ("freq_error_1v1_pct", "code 8, 1.1 V"), ("freq_error_1v4_pct", "code 8, 1.4 V"))
     lines = ["| Point | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     figures = {corner: figure_lines(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
     for name, point in names:

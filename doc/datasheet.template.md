@@ -137,8 +137,10 @@ loaded tank on transistors, model minus transistors, in percent:
 
 {{MODEL}}
 
-The row model_agreement judges code 8 at 0.9 V. Away from code 8 the model holds the pair's
-capacitance at the code-8 amplitude, so it reads high at code 0 and low at code 15.
+The row model_agreement judges code 8 at 0.9 V within 1 %, and the rows model_agreement_code0,
+_code15, _0v4, _1v1 and _1v4 judge the other points within 0.25 %. The model carries the pair's
+capacitance and loss at the oscillation amplitude and frequency, and the varactor's C-V at the
+amplitude.
 
 The calibration bench runs the whole band search (band_search in d_cosim, the divide-by-16 in XSPICE)
 on the tank model from reset release to cal_done, after its own characterisation. The margin is the

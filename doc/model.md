@@ -18,11 +18,13 @@ With v = V(tank_p, tank_n), the current from tank_p to tank_n is
     g_var = g_var_low + g_var_span s
     w     = 1 / sqrt(l_tank c_base),   w_ref = 2 pi f_ref,   df = (w - w_ref) / (2 pi)
 
-c_base is c without its df term, so w is the tank's resonance as the model's own capacitance gives it. The amplitude a is a state of the model, held on an internal node:
+c_base is c without its df term, so w is the tank's resonance as the model's own capacitance gives it. The amplitude a is a state of the model:
 
-    tau_amp da/dt = sqrt(v^2 + (dv/dt / w)^2) - a
+    tau_quad dx/dt = w_ref tau_quad v - x
+    q              = x sqrt(1 + (w tau_quad)^2) / (w_ref tau_quad)
+    tau_amp da/dt  = sqrt(v^2 + q^2) - a
 
-The quadrature sum is the peak of a sine at every instant, so a follows the envelope without a rectifier's ripple. Only the tank's harmonics and the error of w leave a ripple at twice the frequency, 0.6 % peak at code 15 (tt) with tau_amp at 100 ps. dv/dt sits on a second internal node (rate, dv/dt over w_ref). a settles within 3 ns of the kick, before the bench starts reading.
+x is a leaky integral of v, and q is x scaled to the peak of v at w, so q is v a quarter period late. The quadrature sum is the peak of a sine at every instant, so a follows the envelope without a rectifier's ripple. With tau_quad at 2 ns and tau_amp at 100 ps, the leak's phase error, the tank's harmonics and the error of w leave 0.1 % of ripple at twice the frequency, and a is within 0.1 % of its final value 4 ns after the kick, when the bench starts reading. x and a sit on two internal nodes (quad, amp). q comes from an integral rather than from dv/dt, because a bare differentiator rings under the trapezoidal rule (see the failure note "Tank model: quadrature from a differentiator").
 
 The terms carry what one set of constants missed:
 - t is the pair's triode depth, zero below the knee and a - v_knee above it. The pair's capacitance rises as its devices enter triode (98 fF at 1.0 V to 153 fF at 2.0 V differential peak, tt, with the divider input), and its fundamental conductance falls faster than the tanh's alone.
@@ -57,12 +59,12 @@ The bench `model` (`tools/tank_model.py`, a command bench in `signoff/lo.toml`) 
 | c_triode, c_triode2, c_disp, c_disp_triode, gm, g_triode, g_disp, g_disp_triode | least squares at that knee and vsat, with the tanh's describing function scaled by gm |
 | f_ref, a_ref | the solve of step 1 |
 | l_tank | 1 / (w_ref^2 c_base) at code 8, 0.9 V and a_ref |
-| tau_amp | 100 ps, fixed |
+| tau_amp, tau_quad | 100 ps and 2 ns, fixed |
 
 The two tolerances weigh the pair's fits by their effect on frequency: 8 uS moves the amplitude by about 3 mV, and so the pair's capacitance by about 0.2 fF. The varactor's width is kept above 10 mV for amplitudes from 0 to 2.5 V, start-up included.
 
 Three choices differ from the obvious ones:
-- The pair is measured inside copies of the loaded tank, not between two sources about vdd. In the tank its tail current at twice the frequency moves the common mode by about 20 mV, and the pair reads 1.5 fF and 60 uS less at the code-8 amplitude, and 5 fF less at 1.8 V (see the failure note "Tank model: the pair characterised with its common mode held"). The code does not change this, so one code serves. Each copy runs in a deck of its own, because seven copies in one deck took 18 s of CPU against 1.2 s for one.
+- The pair is measured inside copies of the loaded tank, not between two sources about vdd. In the tank its tail current at twice the frequency moves the common mode by about 20 mV, and the pair reads 1.5 fF less capacitance and 60 uS less negative conductance at the code-8 amplitude, and 5 fF less at 1.8 V (see the failure note "Tank model: the pair characterised with its common mode held"). The code does not change this, so one code serves. Each copy runs in a deck of its own, because seven copies in one deck took 18 s of CPU against 1.2 s for one.
 - gm is fitted with the rest, as the small-signal limit of the pair's fundamental at the tank's frequency (8.5 mS at tt), not taken from a DC sweep (9.2 mS). With the DC value the conductance fit left 82 uS of error near 1.0 V, against 29 uS.
 - The blocks are driven at the solved amplitude and frequency. With every block at 1.2 V and 4.85 GHz the first model read 2.5 % high at code 0 at tt, and with the amplitude solved at 4.85 GHz only it read 0.83 % low at ss_cold, where the tank runs at 4.68 GHz with 7 % more inductor loss.
 
@@ -70,23 +72,23 @@ Then the bench runs six kicked transients of the model and six of the extracted 
 
 ## Results
 
-The runs are `signoff sim signoff/lo.toml model --corner C` at each corner at commit 5395cc4, on the extracted layout of vco_core, varactor, cap_array and quad_divider (Magic's capacitance-only extraction, reduced by `make layout`). The inductor and the wires are lumped models in both.
+The runs are `signoff sim signoff/lo.toml model --corner C` at each corner at commit f3b7e4d, on the extracted layout of vco_core, varactor, cap_array and quad_divider (Magic's capacitance-only extraction, reduced by `make layout`). The inductor and the wires are lumped models in both.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | VCO on transistors, code 8, 0.9 V (GHz) | 4.8223 | 4.5959 | 4.6761 | 5.0234 |
-| model, code 8, 0.9 V (GHz) | 4.8188 | 4.5970 | 4.6732 | 5.0198 |
-| freq_error_pct, code 8, 0.9 V | -0.073 | 0.025 | -0.061 | -0.072 |
-| freq_error_code0_pct, 0.9 V | -0.011 | -0.087 | -0.118 | 0.003 |
-| freq_error_code15_pct, 0.9 V | 0.047 | -0.148 | -0.135 | -0.073 |
-| freq_error_0v4_pct, code 8 | -0.077 | 0.007 | -0.060 | -0.058 |
-| freq_error_1v1_pct, code 8 | -0.097 | 0.101 | -0.092 | -0.136 |
-| freq_error_1v4_pct, code 8 | -0.060 | 0.035 | -0.018 | -0.055 |
-| span_model_mhz | 757.2 | 812.9 | 828.7 | 704.6 |
-| amplitude, code 0, transistors / model (V, differential peak) | 1.513 / 1.544 | 1.425 / 1.444 | 1.509 / 1.539 | 1.586 / 1.624 |
-| amplitude, code 8, transistors / model (V) | 1.273 / 1.279 | 1.114 / 1.113 | 1.233 / 1.231 | 1.388 / 1.413 |
-| amplitude, code 15, transistors / model (V) | 1.107 / 1.101 | 0.900 / 0.891 | 1.032 / 1.012 | 1.251 / 1.257 |
-| bench_cpu_s | 43.1 | 39.7 | 40.2 | 37.4 |
+| model, code 8, 0.9 V (GHz) | 4.8193 | 4.5980 | 4.6741 | 5.0200 |
+| freq_error_pct, code 8, 0.9 V | -0.063 | 0.047 | -0.043 | -0.067 |
+| freq_error_code0_pct, 0.9 V | -0.008 | -0.067 | -0.110 | -0.002 |
+| freq_error_code15_pct, 0.9 V | 0.059 | -0.148 | -0.134 | -0.064 |
+| freq_error_0v4_pct, code 8 | -0.067 | 0.028 | -0.043 | -0.053 |
+| freq_error_1v1_pct, code 8 | -0.086 | 0.108 | -0.073 | -0.130 |
+| freq_error_1v4_pct, code 8 | -0.048 | 0.035 | -0.004 | -0.047 |
+| span_model_mhz (transistors) | 756.8 (759.9) | 813.9 (811.0) | 829.1 (828.9) | 703.9 (701.0) |
+| amplitude, code 0, transistors / model (V, differential peak) | 1.513 / 1.547 | 1.425 / 1.448 | 1.509 / 1.542 | 1.586 / 1.628 |
+| amplitude, code 8, transistors / model (V) | 1.273 / 1.282 | 1.114 / 1.116 | 1.233 / 1.234 | 1.388 / 1.416 |
+| amplitude, code 15, transistors / model (V) | 1.107 / 1.103 | 0.900 / 0.892 | 1.032 / 1.013 | 1.251 / 1.259 |
+| bench_cpu_s | 30.7 | 28.9 | 31.1 | 36.1 |
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -113,7 +115,9 @@ The runs are `signoff sim signoff/lo.toml model --corner C` at each corner at co
 | largest error of the pair's g fit (uS) | 29 | 29 | 29 | 25 |
 | largest error of the varactor fit (fF) | 1.12 | 0.75 | 1.01 | 0.54 |
 
-Every bench run prints the remaining parameters. The model holds within 0.15 % at every point and corner, with the largest errors at code 15 at ss_hot (-0.15 %) and at 1.1 V at ff_cold (-0.14 %). The span from code 0 to code 15 agrees with the transistors' within 0.52 % (3.7 MHz, ff_cold) at every corner. The varactor's fit leaves up to 1.1 fF near 1.0 and 1.25 V, where the large-signal curve is not quite a tanh. The model's peak reads 1.3 to 2.4 % above the transistors' at code 0 and up to 1.9 % below at code 15, while its frequency there agrees within 0.15 %.
+Every bench run prints the remaining parameters. The model holds within 0.15 % at every point and corner, with the largest errors at code 15 at ss_hot (-0.148 %) and at 1.1 V at ff_cold (-0.130 %). The span from code 0 to code 15 agrees with the transistors' within 0.42 % (3 MHz). The varactor's fit leaves up to 1.1 fF near 1.0 and 1.25 V, where the large-signal curve is not quite a tanh. The model's peak reads 1.6 to 2.6 % above the transistors' at code 0 and up to 1.8 % below at code 15, while its frequency there agrees within 0.15 %.
+
+At two crossings (the same command with --at) every point stayed within 0.12 %: at ss, 1.98 V, -40 C, res and cap high, -0.096 % at code 8 and -0.105, -0.117, -0.059, -0.102 and -0.038 % at code 0, code 15, 0.4, 1.1 and 1.4 V; at ff, 1.62 V, 105 C, res and cap low, -0.051 % at code 8 and -0.062, -0.025, -0.042, 0.010 and 0.008 %.
 
 ## Band search on the model
 
@@ -158,3 +162,5 @@ The margin is set by the upper end (0.4 V) at every corner, because the search k
 count_error_max stays within one count except at ff_cold, 2.402 GHz, where the code-11 window read 605 against 606.05. A window's count is rounded either way by the phase of clk_div against the window, and the 2 ps step reads about 0.04 % low at 5.2 GHz (0.25 of a count), so one count and a little more can occur there. The kept code did not depend on it, because that window passed by 6 half counts.
 
 The searches here need four windows. A search from reset that also counts code 0 (targets above code 0 at 0.9 V) takes 14.1 us by the logic notes, and was not run on the model. Each run takes 373 to 448 s of CPU time, of which the three searches take about 300 s.
+
+The table above was run with the model of a single amplitude. With the present model the run at tt and 2.402 GHz (commit f3b7e4d) kept code 8 with 22.0 MHz of margin (f_I 2424.1, 2410.3 and 2303.7 MHz at 0.4, 0.9 and 1.4 V), took four windows and 11.867 us, read count_error_max -0.51, and passed both restarts, in 246 s of CPU. The model expected code 7 or 8. The other rows were not run again.
