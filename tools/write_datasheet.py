@@ -158,6 +158,23 @@ def phase_noise_table(run):
     return "\n".join(lines)
 
 
+def phase_noise_with_inputs(run):
+    """The worst phase-noise estimate with the four inputs' FM terms at their noise limits added."""
+    inputs = [-110.0] * 4
+    worst = None
+    for corner in CORNERS:
+        folder = run / "spec" / "phase_noise" / corner
+        figures = figure_lines(folder / "post.log") | figure_lines(folder / "run.log")
+        if "pn_1mhz_dbc" not in figures:
+            sys.exit(f"{folder}: phase-noise figures missing")
+        if worst is None or figures["pn_1mhz_dbc"] > worst[1]:
+            worst = (corner, figures["pn_1mhz_dbc"])
+    added = 10 * np.log10(sum(10 ** (term / 10) for term in inputs))
+    total = 10 * np.log10(10 ** (worst[1] / 10) + 10 ** (added / 10))
+    return (f"the four FM terms add {added:.1f} dBc/Hz to the phase-noise estimate, so the worst estimate of "
+            f"the table below ({worst[1]:.1f} dBc/Hz at {worst[0]}) becomes {total:.1f} dBc/Hz")
+
+
 def tuning_port_table(run):
     lines = ["| Corner | Port C at 0.9 V (pF) | Port C at 1.3 V (pF) | Series R at 1.3 V (kohm) "
              "| 90 percent settling, 0.9 and 1.3 V (ns) |", "|---|---|---|---|---|"]
@@ -335,6 +352,7 @@ def main():
         "KVCO": kvco_table(),
         "PORT": tuning_port_table(run / "lo"),
         "NOISE": phase_noise_table(run / "lo"),
+        "NOISE_INPUTS": phase_noise_with_inputs(run / "lo"),
         "MACRO": macro_table(run / "lo"),
         "MODEL": model_table(run / "lo"),
         "CALIBRATION": calibration_table(run / "lo"),

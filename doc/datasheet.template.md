@@ -37,7 +37,7 @@ schematic with estimated wire loads.
 | ibias | in | 50 uA into the macro | bias from the die's reference |
 | tank_p, tank_n, tank_ct | analog | | external inductor, centre tap at vdd |
 | vctrl | in | 0.4 to 1.4 V | fine tuning from the PLL loop filter |
-| vref_cal | in | 0.9 V | bias of the varactor gates at all times, through an internal low-pass; held on the tuning node while hold is asserted |
+| vref_cal | in | 0.9 V from at most 10 kohm | bias of the varactor gates at all times, through an internal low-pass; held on the tuning node while hold is asserted |
 | i_p, i_n, q_p, q_n | out | CML, 100 fF load each | LO to the mixers |
 | clk_ref | in | 32 MHz CMOS | reference of the band search |
 | rst_n | in | CMOS | reset, active low, a search starts on release |
@@ -108,6 +108,34 @@ yet inverted, the charge is small and its first moment gives no usable resistanc
 
 {{PORT}}
 
+## Inputs that reach the tank
+
+Four inputs move the VCO besides the code: vctrl through the varactor, vref_cal through the
+varactor's gate bias, ibias through the tail and vdd through the tank's centre tap and the tail. The
+input sensitivity record (`runs/input_sensitivity.md`, `make record-sensitivity`, schematic rest and
+extracted tank at code 8, vtune 0.9, 1.1 and 1.3 V, every corner) gives their DC sensitivity at the
+VCO. The table takes the largest over the corners and control voltages.
+
+| Input | Sensitivity at the VCO, largest | Noise allowed at 1 MHz | Drift allowed after calibration |
+|---|---|---|---|
+| vctrl | 759 MHz/V (tt, 1.1 V) | 11.8 nV/rtHz | set by the loop |
+| vref_cal | 536 MHz/V (tt, 1.1 V) at DC | 95 nV/rtHz at the pin (16.7 nV/rtHz after the internal low-pass) | 4.7 mV |
+| ibias | 5.5 MHz/uA (ff_cold) | 1.6 pA/rtHz | 0.46 uA (0.9 percent) |
+| vdd | 187 MHz/V (tt, 1.1 V) | 48 nV/rtHz | 13 mV |
+
+- Each noise limit is the density whose FM term alone is -110 dBc/Hz at the I output. vref_cal
+  reaches the follower through a low-pass of about 1 us (343 kohm and 2.7 pF at tt), which takes
+  15.2 to 19.5 dB off at 1 MHz over the corners, so the pin may carry 5.75 times the density at the
+  follower. The thermal noise of 50 kohm (29 nV/rtHz) lies well inside, and the phase-noise bench
+  feeds vref_cal through 50 kohm.
+- The ibias and vdd limits use the DC sensitivity. The tail's bias filter (about 0.5 us) lowers the
+  sensitivity to ibias at 1 MHz, so that limit is conservative.
+- The drift limits take 2.5 MHz each of the 10 MHz that the search leaves for drift after
+  calibration, and leave 2.5 MHz for temperature.
+- The source driving vref_cal must be at most 10 kohm, so that the filter settles within the reset
+  wait. At 50 kohm its time constant rises to 1.43 us at ss_hot.
+- With every input at its noise limit, {{NOISE_INPUTS}}, against the limit of -94 dBc/Hz.
+
 ## Phase noise
 
 The phase-noise figures are estimates at 1 MHz from the carrier at the I output, near 2.44 GHz. The
@@ -154,6 +182,14 @@ on the tank model from reset release to cal_done, after its own characterisation
 distance of the target inside the kept code's range over 0.4 to 1.4 V at the I output, on the
 model's curve. The two restart cases put a cal_start edge into the bias wait and into the second
 window.
+
+The kept code is then run on the extracted loaded tank at 0.4, 0.9 and 1.4 V, and the table gives the
+model's and the circuit's distance from the target at the VCO side by side. At 0.9 V the kept code must
+lie at least 12 MHz above the target (the allowance after a count read one high), and at 1.4 V at least
+10 MHz below it (the drift allowed after calibration). The room for drift is the least, over every
+channel from 2.402 to 2.480 GHz in 2 MHz steps and every code that the search may keep with its
+counts read one low or one high, of f(0.4 V) minus the target and the target minus f(1.4 V) at the
+VCO, from the model's curves.
 
 {{CALIBRATION}}
 
