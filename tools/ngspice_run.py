@@ -1,8 +1,10 @@
 """Own ngspice decks on the cells as they stand, for the recorded runs."""
 
+import concurrent.futures
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -198,3 +200,19 @@ def window(folder, name, columns, start, stop, step):
 
 def time_average(time, wave):
     return float(((wave[1:] + wave[:-1]) * 0.5 * (time[1:] - time[:-1])).sum() / (time[-1] - time[0]))
+
+
+def run_in_parallel(simulate, keys, jobs, describe=str):
+    """simulate(key) for every key on up to `jobs` threads; returns the results and the errors by key."""
+    results, errors = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(simulate, key): key for key in keys}
+        for future in concurrent.futures.as_completed(futures):
+            key = futures[future]
+            try:
+                results[key] = future.result()
+                print(f"{describe(key)}: done in {results[key]['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
+            except (RunError, measure.MeasurementError, OSError) as error:
+                errors[key] = str(error)
+                print(f"{describe(key)}: {error}", file=sys.stderr, flush=True)
+    return results, errors

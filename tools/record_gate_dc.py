@@ -1,7 +1,6 @@
 """Recorded run: settled varactor gate DC and frequency drift of the oscillating tank at code 0."""
 
 import argparse
-import concurrent.futures
 import shlex
 import sys
 from pathlib import Path
@@ -159,17 +158,8 @@ def main():
         parser.error(f"--stop must leave a window after {SEARCH + WINDOW:g} s")
     command = shlex.join(["python3", "tools/record_gate_dc.py", *sys.argv[1:]])
 
-    results, errors = {}, {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 3))) as pool:
-        futures = {pool.submit(simulate, corner, args.stop, args.work): corner for corner in args.corners}
-        for future in concurrent.futures.as_completed(futures):
-            corner = futures[future]
-            try:
-                results[corner] = future.result()
-                print(f"{corner}: done in {results[corner]['cpu_seconds'] / 60:.1f} CPU minutes", flush=True)
-            except (ngspice_run.RunError, measure.MeasurementError, OSError) as error:
-                errors[corner] = str(error)
-                print(f"{corner}: {error}", file=sys.stderr, flush=True)
+    results, errors = ngspice_run.run_in_parallel(lambda corner: simulate(corner, args.stop, args.work), args.corners,
+                                                  min(args.jobs, 3))
     for corner in CORNERS:
         if corner not in args.corners:
             errors[corner] = "not run"

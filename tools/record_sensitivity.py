@@ -1,7 +1,6 @@
 """Recorded run: the VCO's sensitivity to each input that reaches the tank, with the noise and drift allowed on it."""
 
 import argparse
-import concurrent.futures
 import math
 import re
 import shlex
@@ -170,17 +169,7 @@ def main():
     args = parser.parse_args()
     command = shlex.join(["python3", "tools/record_sensitivity.py", *sys.argv[1:]])
 
-    results, errors = {}, {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {pool.submit(simulate, corner, args.work): corner for corner in args.corners}
-        for future in concurrent.futures.as_completed(futures):
-            corner = futures[future]
-            try:
-                results[corner] = future.result()
-                print(f"{corner}: done", flush=True)
-            except (ngspice_run.RunError, measure.MeasurementError, OSError) as error:
-                errors[corner] = str(error)
-                print(f"{corner}: {error}", file=sys.stderr, flush=True)
+    results, errors = ngspice_run.run_in_parallel(lambda corner: simulate(corner, args.work), args.corners, args.jobs)
     for corner in CORNERS:
         if corner not in args.corners:
             errors[corner] = "not run"

@@ -1,7 +1,6 @@
 """Recorded run: early against settled VCO frequency, from the operating point and after a code change."""
 
 import argparse
-import concurrent.futures
 import shlex
 import sys
 from pathlib import Path
@@ -136,17 +135,8 @@ def main():
     command = shlex.join(["python3", "tools/record_settling.py", *sys.argv[1:]])
 
     runs = [(corner, code) for corner in args.corners for code in args.codes]
-    results, errors = {}, {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {pool.submit(simulate, corner, code, args.work): (corner, code) for corner, code in runs}
-        for future in concurrent.futures.as_completed(futures):
-            key = futures[future]
-            try:
-                results[key] = future.result()
-                print(f"{key[0]} code {key[1]}: {errors_mhz(results[key])}", flush=True)
-            except (ngspice_run.RunError, measure.MeasurementError, OSError) as error:
-                errors[key] = str(error)
-                print(f"{key[0]} code {key[1]}: {error}", file=sys.stderr, flush=True)
+    results, errors = ngspice_run.run_in_parallel(lambda run: simulate(*run, args.work), runs, args.jobs,
+                                                  lambda run: f"{run[0]} code {run[1]}")
     for corner in CORNERS:
         for code in CODES:
             if (corner, code) not in runs:

@@ -122,7 +122,8 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, in `build/gmid/` |
 | `make logic-bench`, `make logic-reset` | the band-search testbench (Verilator) and reset test (Icarus) |
 | `make record-gate-dc`, `make record-power-up` | the recorded runs in `runs/` |
-| `make record-settling` | early against settled VCO frequency at codes 0, 8 and 15, every corner, in `runs/` |
+| `make record-settling` | early against settled VCO frequency at codes 0, 8 and 15 over 3 us, every corner, in `runs/` |
+| `make record-sensitivity` | the VCO's sensitivity to vctrl, vref_cal, ibias and vdd, every corner, in `runs/` |
 | `make record-crossings` | each block's shortest bench at every crossing of `sweeps/crossings.toml`, in `runs/` |
 | `make layout` | the drawn blocks' GDS and the reduced netlists that the benches simulate |
 | `make record-mismatch` | 300 mismatch samples of the quadrature bench, in `runs/` |
