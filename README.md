@@ -33,65 +33,88 @@ signoff matches against the schematic and its own extraction. The rest of the ma
 schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`). signoff's own tables call every
 figure of a models configuration "schematic"; the four tank blocks are extracted all the same.
 
-The figures below were printed by `.ci/run` on a clean clone of commit 6523538 with an empty HOME and
-CI=true, and are read from `build/signoff/lo/spec/values.csv` of that run. The four block
-configurations and `signoff/crossings.toml` ended SIGNOFF PASS and `signoff/lo.toml` SIGNOFF OPEN:
-36 of its 37 rows are met, and count_agreement stands in `signoff/pending`. The whole run took
-19 minutes on 8 cores: the spec check of lo.toml 998 s, its two faults 26 s, the crossings 57 s.
-Later commits add documents only. The phase-noise rows are estimates from .noise at the DC point with
-the tank equation, not a periodic noise analysis. The model and calibration rows come from the
-Verilog-A tank model (`model/tank.va`, `doc/model.md`), whose parameters the bench measures on the
-extracted tank at each corner, and the flow rows from the routed band-search logic (`flow/`,
-`doc/logic.md`).
+The figures below were printed by `.ci/run` on a clean clone of commit cc44d24 with an empty HOME and
+CI=true, and are read from `build/signoff/lo/spec/values.csv` of that run. All six configurations ended
+SIGNOFF PASS: the four blocks, `signoff/lo.toml` with 48 of 48 rows met and its three faults caught,
+and `signoff/crossings.toml` with its five rows met. The whole run took 17 minutes 51 seconds on
+8 cores (105 CPU minutes): the spec check of lo.toml 816 s, its three faults 112 s, the crossings 48 s.
+Later commits change documents, records and the project's own rows of `signoff/pending` only.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| band_2g400, margin at 2.400 GHz (MHz) | at least 0 | 50.58 | 70.17 | 57.10 | 47.49 |
-| band_2g4835, margin at 2.4835 GHz (MHz) | at least 0 | 62.25 | 71.74 | 64.99 | 53.56 |
-| tuning_monotonic, least fall over 0.4 to 1.4 V (MHz/V) | above 0 | 2.9 | 16.6 | 0.1 | 0.1 |
-| tuning_monotonic_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (MHz/V) | above 0 | | | | 31.05, 15.65 |
-| startup_margin, code 15, 1.4 V | at least 2 | | 2.263 | | |
-| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | 1.999 to 2.001 | 2 | 2 | 2 | 2 |
-| divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | 1.999 to 2.001 | | | | 2 |
-| counter_clock_ratio, 4.6 to 5.1 GHz | 15.9 to 16.1 | 15.983 to 15.987 | 15.978 to 15.985 | 15.986 to 15.994 | 15.995 to 15.997 |
-| counter_clock_ratio_fast_hot | 15.9 to 16.1 | | | | 15.992 to 15.998 |
-| iq_error (deg) | within 3 | -0.397 | -0.824 | -0.396 | -0.151 |
-| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | within 5 | -2.59 to 1.94 | | | |
-| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | at most -94 | -111.1 | -106.9 | -111.0 | -114.1 |
-| supply_power after the count window (mW) | at most 40 | 24.25 | | | |
-| macro_typical, macro_corners, whole macro I/Q error (deg) | within 3 | -0.360 | -0.675 | -0.332 | -0.136 |
-| varactor_reach (MHz) | at least 0 | 122.62 | 110.51 | 161.50 | 110.07 |
-| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | at least 0 | | | | 30.3 |
-| device_stress, peak device voltage of the tank (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
-| device_stress_fast_hot and _slow_high_supply (V) | at most 1.98 | | | 1.98 | 1.62, 1.98 |
-| counter_chain_stress, converter and divide-by-4 (V) | at most 1.98 | 1.730 | 1.550 | 1.695 | 1.905 |
-| counter_chain_stress at 105 C and at ss 1.98 V (V) | at most 1.98 | | | 1.914 | 1.874 |
-| varactor_oxide, gate to n-well (V) | at most 1.98 | 1.566 | 1.384 | 1.512 | 1.697 |
-| varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | at most 1.98 | | | 1.874, 1.746 | 1.697, 1.582 |
-| tuning_port_settling, 0.9 and 1.3 V (ns) | at most 75 | 16.2, 54.4 | 24.3, 59.4 | 19.1, 52.3 | 10.1, 44.2 |
-| logic_bench, logic_reset | 0 | 0 | | | |
-| model_agreement, code 8, 0.9 V (%) | within 1 | -0.31 | -0.31 | -0.34 | -0.39 |
-| calibration_time, 2.402 and 2.480 GHz (us) | at most 20 | 11.87 | 11.87 | 11.87 | 11.87 |
-| calibration_band, 2.402 and 2.480 GHz (MHz) | at least 0 | 47.52, 33.49 | 63.90, 63.18 | 31.94, 28.97 | 25.47, 26.62 |
-| calibration_restart_bias, calibration_restart_search | 1 | 1 | 1 | 1 | 1 |
-| logic_setup_slack, logic_hold_slack, slow and fast Liberty (ns) | at least 0 | 0.346, 0.095 | | | |
-| logic_route_violations | 0 | 0 | | | |
-| count_agreement | within 1 | open | | | |
+The Source column says what each figure was simulated on. Extracted means the four drawn tank blocks
+(vco_core, varactor, cap_array, quad_divider) as extracted, with the rest of the macro on its schematic;
+model means the Verilog-A tank model (`model/tank.va`, `doc/model.md`), whose parameters the bench
+measures on the extracted blocks at that corner; RTL means the band-search logic in its testbench; flow
+means the routed band-search logic. signoff's own tables call every figure "schematic" (a 'tool:' row
+of `signoff/pending`). The phase-noise rows are estimates from .noise at the DC point with the tank
+equation, not a periodic noise analysis.
+
+| Row | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| band_2g400, margin at 2.400 GHz (MHz) | extracted | at least 0 | 50.58 | 70.17 | 57.10 | 47.49 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | extracted | at least 0 | 62.25 | 71.74 | 64.99 | 53.56 |
+| tuning_monotonic, least fall over 0.4 to 1.4 V (MHz/V) | extracted | above 0 | 2.85 | 16.6 | 0.1 | 0.1 |
+| tuning_monotonic_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (MHz/V) | extracted | above 0 | | | | 31.05, 15.65 |
+| startup_margin, code 15, 1.4 V | extracted | at least 2 | | 2.263 | | |
+| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | extracted | 1.999 to 2.001 | 2 | 2 | 2 | 2 |
+| divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | extracted | 1.999 to 2.001 | | | | 2 |
+| counter_clock_ratio, 4.6 to 5.1 GHz | extracted | 15.9 to 16.1 | 15.983 to 15.987 | 15.978 to 15.985 | 15.986 to 15.994 | 15.995 to 15.997 |
+| counter_clock_ratio_fast_hot | extracted | 15.9 to 16.1 | | | | 15.992 to 15.998 |
+| iq_error (deg) | extracted | within 3 | -0.397 | -0.824 | -0.397 | -0.151 |
+| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | extracted | within 5 | -2.50 to 1.53 | | | |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | extracted | at most -94 | -109.4 | -105.4 | -109.7 | -112.2 |
+| supply_power after the count window (mW) | extracted | at most 40 | 24.25 | | | |
+| macro_typical, macro_corners, whole macro I/Q error (deg) | extracted | within 3 | -0.357 | -0.681 | -0.336 | -0.138 |
+| count_agreement, transistors minus model (counts) | extracted and model | within 1 | 1 | 0 | 1 | 0 |
+| count_agreement_fraction, clk_div periods in the window (counts) | extracted and model | within 0.25 | 0.035 | -0.043 | 0.069 | 0.068 |
+| varactor_reach, code kept for 2.400 GHz (MHz) | extracted | at least 0 | 108.14 | 96.21 | 142.64 | 91.21 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | extracted | at least 0 | | | | 13.28 |
+| device_stress, peak device voltage of the tank (V) | extracted | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
+| device_stress_fast_hot and _slow_high_supply (V) | extracted | at most 1.98 | | | 1.98 | 1.62, 1.98 |
+| counter_chain_stress, converter and divide-by-4 (V) | extracted | at most 1.98 | 1.730 | 1.550 | 1.695 | 1.905 |
+| counter_chain_stress at 105 C and at ss 1.98 V (V) | extracted | at most 1.98 | | | 1.914 | 1.874 |
+| varactor_oxide, gate to n-well (V) | extracted | at most 1.98 | 1.566 | 1.384 | 1.512 | 1.697 |
+| varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | extracted | at most 1.98 | | | 1.874, 1.746 | 1.697, 1.582 |
+| tuning_port_settling, 0.9 and 1.3 V (ns) | extracted | at most 75 | 16.2, 54.4 | 25.4, 60.3 | 19.1, 52.3 | 11.1, 44.2 |
+| hold_settled, vtune against vref_cal at the first window (mV) | extracted | at most 10 | | 0.19 | 2.48 | |
+| model_agreement, code 8, 0.9 V (%) | model and extracted | within 1 | -0.063 | 0.047 | -0.043 | -0.067 |
+| model_agreement at code 0, code 15, 0.4, 1.1 and 1.4 V, worst (%) | model and extracted | within 0.25 | -0.086 | -0.148 | -0.134 | -0.131 |
+| array_span, model's code 0 minus code 15 at 0.9 V (MHz) | model | at least 655 | 756.8 | 813.9 | 829.1 | 703.9 |
+| calibration_time, 2.402 and 2.480 GHz (us) | model | at most 20 | 15.87 | 15.87 | 15.87 | 15.87 |
+| calibration_band, 2.402 and 2.480 GHz (MHz) | model | at least 0 | 22.04, 50.33 | 71.78, 62.23 | 21.58, 34.29 | 23.51, 33.40 |
+| calibration_circuit_hold_voltage, kept code at 0.9 V above the target, 2.402 and 2.480 GHz (MHz) | extracted | at least 12 | 18.33, 70.32 | 71.33, 35.74 | 39.38, 64.05 | 44.75, 63.37 |
+| the same on the model (MHz) | model | | 16.69, 68.55 | 68.85, 33.22 | 35.58, 59.20 | 42.69, 61.60 |
+| calibration_circuit_reach, kept code at 1.4 V below the target (MHz) | extracted | at least 10 | 195.58, 166.45 | 144.34, 192.18 | 221.64, 220.68 | 148.91, 149.19 |
+| calibration_drift_room, every channel, worst rounding (MHz) | model | at least 10 | 43.3 | 97.4 | 21.7 | 17.4 |
+| calibration_restart_bias, calibration_restart_search | model | 1 | 1 | 1 | 1 | 1 |
+| logic_bench, logic_reset | RTL | 0 | 0 | | | |
+| logic_setup_slack, logic_hold_slack, slow and fast Liberty (ns) | flow | at least 0 | 0.248, 0.119 | | | |
+| logic_route_violations | flow | 0 | 0 | | | |
 
 The macro bench counted 38, 36, 37 and 39 clk_div cycles over four reference cycles at code 8 (tt,
-ss_hot, ss_cold, ff_cold); count_agreement needs the tank model's count in the same bench, which is not built yet. `signoff/crossings.toml` met
-its five rows at the crossings where a case once failed (divider range, varactor reach, device stress,
-oxide and the counter chain).
+ss_hot, ss_cold, ff_cold), and the tank model with the same logic settings 37, 36, 36 and 39. The
+fractional counts lie within 0.07 of each other. The whole bench took 218 to 304 CPU seconds a corner,
+of which the model's characterisation and counting run take about 40 to 80 s beside the transistor run.
+The calibration bench keeps, on the model, a code that the extracted tank places 18.3 to 71.3 MHz above
+the target at 0.9 V; the closest case is tt at 2.402 GHz, where code 8 counts 602.6 and passes on a
+count read high, as the allowance of 5 half counts provides for. `signoff/crossings.toml` met its five
+rows at the crossings where a case once failed (divider range, varactor reach, device stress, oxide and
+the counter chain).
+
+The planted faults are the tail mirror's diode drawn with ten fingers (startup_margin), the band search
+without its drift allowance (logic_bench) and the array's unit plates netlisted and drawn 3 um square
+(array_span, 393 MHz at tt against 655 MHz). The model follows the faulty array, so model_agreement
+cannot see the last one.
 
 Recorded runs outside CI, each made by its make target on the drawn netlists:
 
 | Record | Figures |
 |---|---|
 | `runs/iq_mismatch_300.md` (commit 4962426) | 300 samples: mean -0.396 deg, sigma 0.674 deg, mean and 3 sigma -2.42 to +1.63 deg, worst -2.665 deg |
-| `runs/vco_settling.md` | early reading at most 12.30 MHz from the settled VCO, within 1.53 MHz after the 125 ns guard |
-| `runs/power_up_ss_cold.md` | tail gate settled at 2.88 us, vtune at 1.14 us, amplitude at 3.44 us, all before the first window at 4 us |
-| `runs/varactor_gate_dc.md` | gate DC against gbias at code 0 over 5 us, every corner |
-| `runs/crossings.md` | the short benches at every crossing of the specification's ranges |
+| `runs/vco_settling.md` | early reading at most 19.16 MHz from the VCO 3 us after the start (the bound that the reach need adds), within 4.47 MHz after the 125 ns guard |
+| `runs/power_up_ss_cold.md` | supply, ibias and vref_cal from 0 V: tail gate settled at 2.88 us, amplitude at 3.48 us; first window (8 to 10 us) counts 585.855 against 585.856 settled; the filtered vref_cal is within 1 mV only at 8.28 us, a missed criterion listed in `signoff/pending` |
+| `runs/input_sensitivity.md` | vctrl up to 759 MHz/V, vref_cal 536 MHz/V, ibias 5.5 MHz/uA and vdd 187 MHz/V at the VCO, with the noise and drift allowed on each |
+| `runs/varactor_gate_dc.md` | gate DC against gbias at code 0 over 5 us, every corner (made before the vref_cal filter) |
+| `runs/crossings.md` | the short benches at every crossing of the specification's ranges (made before the vref_cal filter and the 42 MHz reach need) |
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
