@@ -25,6 +25,15 @@ SOURCE = {
 }
 TRANSISTORS = "extracted tank, schematic rest"
 
+# Rows whose figure comes from another source than the rest of their bench
+ROW_SOURCE = {
+    "count_agreement": "extracted tank and model",
+    "count_agreement_fraction": "extracted tank and model",
+    "array_span": "model",
+    "calibration_circuit_hold_voltage": "extracted tank at the model's code",
+    "calibration_circuit_reach": "extracted tank at the model's code",
+}
+
 
 # READING
 
@@ -112,7 +121,7 @@ def row_table(config, run):
     for row in rows(config):
         name = row["name"]
         bench = row["figure"].split(".")[0]
-        source = SOURCE.get(bench, TRANSISTORS)
+        source = ROW_SOURCE.get(name, SOURCE.get(bench, TRANSISTORS))
         key = f"lo:spec:{name}"
         if name not in table:
             reason = open_rows.get(key, "no figure")

@@ -148,23 +148,21 @@ drift_room_mhz is the least room for drift over every channel from 2.402 to 2.48
 
 The searches take a maximum step of 2 ps. The trapezoidal rule reads an LC tank low by about (omega h)^2 / 12, which is 0.03 % at 4.8 GHz and 2 ps (0.2 of a count of 600) and 0.12 % at 4 ps. The bench prints count_error_max, the largest difference of a window's count from f_VCO x 1.25e-7 of the model run at that code, to show that the counts are right.
 
-The runs are `signoff sim signoff/lo.toml calibration --corner C -j 1` at each corner at commit c800836, on the extracted layout of vco_core, varactor, cap_array and quad_divider with the inductor and the wires as lumped models. Every search took four windows, ended with cal_done high and cal_error low, and kept the one code expected from the model's frequencies. Both restarts ended on the same code as the plain search at every corner and target.
+The figures below come from the calibration bench of the clean-clone sign-off run of commit cc44d24, on the extracted layout of vco_core, varactor, cap_array and quad_divider with the inductor and the wires as lumped models. Every search took four windows, ended with cal_done high and cal_error low, and kept one of the codes expected from the model's frequencies. Both restarts ended on an expected code at every corner and target.
 
 | Corner | Target (GHz) | Code kept | search_us | margin_mhz | f_I at 0.4 V (MHz) | f_I at 1.4 V (MHz) | count_error_max | restart_bias_ok | restart_search_ok | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.402 | 7 | 11.867 | 47.52 | 2449.52 | 2313.08 | 0.56 | 1 | 1 | 413 |
-| tt | 2.480 | 5 | 11.867 | 33.49 | 2513.49 | 2366.90 | -0.42 | 1 | 1 | 448 |
-| ss_hot | 2.402 | 4 | 11.867 | 63.90 | 2465.89 | 2305.61 | 0.49 | 1 | 1 | 437 |
-| ss_hot | 2.480 | 2 | 11.867 | 63.18 | 2543.18 | 2368.66 | 0.68 | 1 | 1 | 390 |
-| ss_cold | 2.402 | 5 | 11.867 | 31.94 | 2433.94 | 2284.16 | -0.65 | 1 | 1 | 391 |
-| ss_cold | 2.480 | 3 | 11.867 | 28.97 | 2508.97 | 2346.09 | -0.65 | 1 | 1 | 377 |
-| ff_cold | 2.402 | 11 | 11.867 | 25.47 | 2427.47 | 2316.15 | -1.05 | 1 | 1 | 373 |
-| ff_cold | 2.480 | 8 | 11.867 | 26.62 | 2506.61 | 2384.82 | -0.88 | 1 | 1 | 375 |
+| tt | 2.402 | 8 | 15.867 | 22.04 | 2424.04 | 2303.72 | -0.58 | 1 | 1 | 342 |
+| tt | 2.480 | 4 | 15.867 | 50.33 | 2530.33 | 2395.75 | -0.57 | 1 | 1 | 338 |
+| ss_hot | 2.402 | 3 | 15.867 | 71.78 | 2478.71 | 2330.22 | -0.90 | 1 | 1 | 344 |
+| ss_hot | 2.480 | 1 | 15.867 | 62.23 | 2542.22 | 2383.95 | -0.90 | 1 | 1 | 341 |
+| ss_cold | 2.402 | 5 | 15.867 | 21.58 | 2423.58 | 2290.97 | -0.41 | 1 | 1 | 347 |
+| ss_cold | 2.480 | 2 | 15.867 | 34.29 | 2514.29 | 2368.74 | -0.41 | 1 | 1 | 348 |
+| ff_cold | 2.402 | 12 | 15.867 | 23.51 | 2425.51 | 2326.74 | -0.70 | 1 | 1 | 341 |
+| ff_cold | 2.480 | 8 | 15.867 | 33.40 | 2513.39 | 2404.97 | -0.70 | 1 | 1 | 340 |
 
-The margin is set by the upper end (0.4 V) at every corner, because the search keeps the highest code that still passes at 0.9 V, and the varactor's range lies mostly above 0.9 V. The smallest margin is 25.5 MHz at ff_cold, 2.402 GHz.
+The margin is set by the upper end (0.4 V) at every corner, because the search keeps the highest code that still passes at 0.9 V, and the varactor's range lies mostly above 0.9 V. The smallest margin is 21.6 MHz at ss_cold, 2.402 GHz. At tt and 2.402 GHz the kept code 8 counts 602.6 against the 603 that the target plus the allowance needs, and passes on a count read one high, which the allowance of 5 half counts provides for: the extracted tank places that code 18.3 MHz above the target at the VCO, against the 12 MHz that the row calibration_circuit_hold_voltage asks.
 
-count_error_max stays within one count except at ff_cold, 2.402 GHz, where the code-11 window read 605 against 606.05. A window's count is rounded either way by the phase of clk_div against the window, and the 2 ps step reads about 0.04 % low at 5.2 GHz (0.25 of a count), so one count and a little more can occur there. The kept code did not depend on it, because that window passed by 6 half counts.
+count_error_max stays within one count at every corner. A window's count is rounded either way by the phase of clk_div against the window, and the 2 ps step reads about 0.03 % low at 4.8 GHz (0.2 of a count).
 
-The searches here need four windows. A search from reset that also counts code 0 (targets above code 0 at 0.9 V) takes 14.1 us by the logic notes, and was not run on the model. Each run takes 373 to 448 s of CPU time, of which the three searches take about 300 s.
-
-The table above was run with the model of a single amplitude. With the present model the run at tt and 2.402 GHz (commit f3b7e4d) kept code 8 with 22.0 MHz of margin (f_I 2424.1, 2410.3 and 2303.7 MHz at 0.4, 0.9 and 1.4 V), took four windows and 11.867 us, read count_error_max -0.51, and passed both restarts, in 246 s of CPU. The model expected code 7 or 8. The other rows were not run again.
+The searches here need four windows and take 15.867 us from reset release, of which 7 us are the bias wait. A search from reset that also counts code 0 takes about 18.1 us by the logic notes and was not run on the model. Each run takes 338 to 348 s of CPU time.
