@@ -86,21 +86,10 @@ def drift_room(frequencies, target):
 
 def circuit_points(runner, code):
     """The kept code on the extracted loaded tank at 0.4, 0.9 and 1.4 V, read as the model bench reads it."""
-    body = ["* SUPPLY", "vsupply vdd 0 {vdd}", "vground vss 0 0", "", f".param code={code} vt=0.9", "",
-            *tank_model.LOADED_TANK, "",
-            "* START-UP KICK", "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)"]
-    control = []
-    for control_voltage in CONTROLS:
-        control += [f"alterparam vt = {control_voltage}", "reset", "save v(tank_p) v(tank_n)",
-                    "tran 1p 8.5n 3.5n 2p", "let vd = v(tank_p) - v(tank_n)",
-                    "meas tran t_start when vd=0 rise=2 from=4n", "meas tran t_stop when vd=0 rise=18 from=4n",
-                    "let point_frequency = 16/(t_stop - t_start)", "echo \"point_frequency = $&point_frequency\"",
-                    "destroy all"]
-    text = runner.run("circuit", f"extracted loaded tank at code {code}, 0.4, 0.9 and 1.4 V", "\n".join(body), control)
-    frequencies = echoed(text, "point_frequency")
-    if len(frequencies) != len(CONTROLS):
-        raise BenchError(f"circuit: {len(frequencies)} points measured of {len(CONTROLS)}")
-    return dict(zip(CONTROLS, frequencies))
+    points = {control: (code, control) for control in CONTROLS}
+    found = tank_model.tank_runs(runner, "circuit", f"extracted loaded tank at code {code}, 0.4, 0.9 and 1.4 V",
+                                 tank_model.LOADED_TANK, points)
+    return {control: frequency for control, (frequency, _) in found.items()}
 
 
 # SHARED DECK PIECES

@@ -231,12 +231,12 @@ def characterise(runner):
 
 # TANK RUNS
 
-def tank_runs(runner, name, title, tank):
+def tank_runs(runner, name, title, tank, points=POINTS):
     """Kicked transients at each point, read as the tuning bench reads them: 16 periods from 4 ns."""
     body = ["* SUPPLY", "vsupply vdd 0 {vdd}", "vground vss 0 0", "", ".param code=8 vt=0.9", "", *tank, "",
             "* START-UP KICK", "* 50 fC, the same at every point", "ikick tank_n tank_p pulse(0 1m 10p 10p 10p 50p)"]
     control = []
-    for code, control_voltage in POINTS.values():
+    for code, control_voltage in points.values():
         control += [f"alterparam code = {code}", f"alterparam vt = {control_voltage}", "reset", "save v(tank_p) v(tank_n)",
                     "tran 1p 8.5n 3.5n 2p", "let vd = v(tank_p) - v(tank_n)",
                     "meas tran t_start when vd=0 rise=2 from=4n", "meas tran t_stop when vd=0 rise=18 from=4n",
@@ -246,9 +246,9 @@ def tank_runs(runner, name, title, tank):
                     "destroy all"]
     text = runner.run(name, title, "\n".join(body), control)
     frequencies, amplitudes = echoed(text, "point_frequency"), echoed(text, "point_amplitude")
-    if len(frequencies) != len(POINTS) or len(amplitudes) != len(POINTS):
-        raise BenchError(f"{name}: {len(frequencies)} points measured of {len(POINTS)}")
-    return dict(zip(POINTS, zip(frequencies, amplitudes)))
+    if len(frequencies) != len(points) or len(amplitudes) != len(points):
+        raise BenchError(f"{name}: {len(frequencies)} points measured of {len(points)}")
+    return dict(zip(points, zip(frequencies, amplitudes)))
 
 
 LOADED_TANK = [f".include {ROOT / 'benches' / 'loaded_tank.spice'}", "xtank tank_p tank_n vdd vss loaded_tank"]
