@@ -33,12 +33,12 @@ signoff matches against the schematic and its own extraction. The rest of the ma
 schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`). signoff's own tables call every
 figure of a models configuration "schematic"; the four tank blocks are extracted all the same.
 
-The figures below were printed by `.ci/run` on a clean clone of commit f2939df with an empty HOME and
+The figures below were printed by `.ci/run` on a clean clone of commit 62e423f with an empty HOME and
 CI=true, and are read from `build/signoff/lo/spec/values.csv` of that run. All six configurations ended
 SIGNOFF PASS: the four blocks, `signoff/lo.toml` with 48 of 48 rows met and its three faults caught,
-and `signoff/crossings.toml` with its five rows met. The whole run took 14 minutes 45 seconds on
-8 cores (90 CPU minutes): the spec check of lo.toml 700 s, its three faults 72 s, the crossings 32 s.
-An earlier clean-clone run of commit cc44d24 printed the same figures.
+and `signoff/crossings.toml` with its five rows met. The whole run took 17 minutes 29 seconds on
+8 cores (105 CPU minutes): the spec check of lo.toml 830 s, its three faults 99 s, the crossings 39 s.
+Earlier clean-clone runs of commits cc44d24 and f2939df printed the same figures.
 
 The Source column says what each figure was simulated on. Extracted means the four drawn tank blocks
 (vco_core, varactor, cap_array, quad_divider) as extracted, with the rest of the macro on its schematic;
