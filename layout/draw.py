@@ -201,11 +201,9 @@ def blocks():
     here = pathlib.Path(__file__).resolve().parent
     sys.path.insert(0, str(here))
     found = {}
-    for name in ("vco_core", "varactor", "cap_array", "quad_divider"):
-        path = here / f"{name}.py"
-        if path.exists():
-            module = __import__(name)
-            found[name] = module.draw
+    for path in sorted(here.glob("*.py")):
+        if path.stem != "draw":
+            found[path.stem] = __import__(path.stem).draw
     return found
 
 
