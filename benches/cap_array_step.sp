@@ -6,8 +6,8 @@ vground vss 0 0
 
 * ARRAYS
 * The tank nodes sit at vdd as in the VCO; a 1 A differential AC current gives the admittance.
-xcode0 p0 n0 vss vss vss vss vdd vss cap_array
-xcode15 p15 n15 vdd vdd vdd vdd vdd vss cap_array
+xcode0 p0 n0 vss vss vss vss vdd vdd vss cap_array
+xcode15 p15 n15 vdd vdd vdd vdd vdd vdd vss cap_array
 vbias0 bias0 0 {vdd}
 vbias15 bias15 0 {vdd}
 lbias0_p bias0 p0 1

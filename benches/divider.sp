@@ -34,8 +34,8 @@ cload_q_n lo_q_n 0 100f
 * COUNTER CLOCK CHAIN
 xdiv2 i_p i_n div2_p div2_n ib_div2 vdd 0 cml_divider
 xdummy q_p q_n ib_dummy vdd 0 cml_divider_dummy
-xc2c div2_p div2_n cmos ib_c2c vdd vss cml_to_cmos
-xdiv4 cmos clk_div vdd vss tspc_div4
+xc2c div2_p div2_n cmos ib_c2c vdd vdd vss cml_to_cmos
+xdiv4 cmos clk_div vdd vdd vss tspc_div4
 ccounter clk_div vss 2f   ; counter clock pin
 
 * Both latches of each divider start from a set state, so no run begins metastable.

@@ -13,8 +13,8 @@ ivco vdd ib_vco 50u
 iqdiv vdd ib_qdiv 50u
 xinductor tank_p tank_n vdd tank_inductor
 xcore tank_p tank_n ib_vco vdd vss vco_core
-xvaractor tank_p tank_n vtune vref_cal vdd vss varactor
-xarray tank_p tank_n b0 b1 b2 b3 vdd vss cap_array
+xvaractor tank_p tank_n vtune vref_cal vdd vdd vss varactor
+xarray tank_p tank_n b0 b1 b2 b3 vdd vdd vss cap_array
 xqdiv tank_p tank_n ip in qp qn ib_qdiv vdd vss quad_divider
 xw_tank_p tank_p vss wire len=60
 xw_tank_n tank_n vss wire len=60

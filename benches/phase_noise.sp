@@ -20,6 +20,8 @@ rloop loop vctrl 10k
 vcal cal 0 0.9
 rcal cal vref_cal 50k
 rhold low hold 1k
+venable high 0 {vdd}
+ren high en 1k
 vbit0 bit0 0 {vdd*(code - 2*floor(code/2))}
 vbit1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vbit2 bit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -31,7 +33,7 @@ rbit3 bit3 code3 1k
 
 * OSCILLATOR
 xinductor tank_p tank_n vdd tank_inductor
-xlo vdd 0 ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3
+xlo vdd 0 en ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3
 + i_p i_n q_p q_n clk_div lo_analog
 ccounter clk_div 0 2f
 cload_i_p i_p 0 100f
@@ -46,8 +48,8 @@ idrive tank_n tank_p dc 0 ac 1
 vtune_passive tune_passive 0 {vt}
 vcal_passive cal_passive 0 0.9
 xinductor_passive passive_p passive_n vdd tank_inductor
-xvaractor_passive passive_p passive_n tune_passive cal_passive vdd 0 varactor
-xarray_passive passive_p passive_n pbit0 pbit1 pbit2 pbit3 vdd 0 cap_array
+xvaractor_passive passive_p passive_n tune_passive cal_passive vdd vdd 0 varactor
+xarray_passive passive_p passive_n pbit0 pbit1 pbit2 pbit3 vdd vdd 0 cap_array
 vpbit0 pbit0 0 {vdd*(code - 2*floor(code/2))}
 vpbit1 pbit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vpbit2 pbit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}

@@ -24,9 +24,10 @@ rbit1 low code1 1k
 rbit2 low code2 1k
 rbit3 high code3 1k
 rhold low hold 1k
+ren high en 1k
 
 * MACRO
-xlo vdd 0 ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3
+xlo vdd 0 en ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3
 + i_p i_n q_p q_n clk_div lo_analog
 ccounter clk_div 0 2f
 

@@ -13,8 +13,8 @@ vcode code 0 {vdd}
 * code 15 at 1.4 V, with the core
 xinductor tank_p tank_n vdd tank_inductor
 xcore tank_p tank_n ib_vco vdd vss vco_core
-xvaractor tank_p tank_n vtune vref_cal vdd vss varactor
-xarray tank_p tank_n code code code code vdd vss cap_array
+xvaractor tank_p tank_n vtune vref_cal vdd vdd vss varactor
+xarray tank_p tank_n code code code code vdd vdd vss cap_array
 xqdiv tank_p tank_n ip in qp qn ib_qdiv vdd vss quad_divider
 xw_tank_p tank_p vss wire len=60
 xw_tank_n tank_n vss wire len=60
@@ -25,8 +25,8 @@ idrive tank_n tank_p dc 0 ac 1
 * PASSIVE TANK
 * The same tank without the core, so that the core's admittance is the difference of the two.
 xinductor_passive passive_p passive_n vdd tank_inductor
-xvaractor_passive passive_p passive_n vtune vref_cal vdd vss varactor
-xarray_passive passive_p passive_n code code code code vdd vss cap_array
+xvaractor_passive passive_p passive_n vtune vref_cal vdd vdd vss varactor
+xarray_passive passive_p passive_n code code code code vdd vdd vss cap_array
 xqdiv_passive passive_p passive_n passive_ip passive_in passive_qp passive_qn ib_passive vdd vss quad_divider
 xw_passive_p passive_p vss wire len=60
 xw_passive_n passive_n vss wire len=60

@@ -7,8 +7,8 @@ vreference vref 0 0.9
 
 * VARACTORS
 * The tank nodes sit at vdd as in the VCO; a 1 A differential AC current gives the admittance.
-xlow p_low n_low tune_low vref vdd vss varactor
-xhigh p_high n_high tune_high vref vdd vss varactor
+xlow p_low n_low tune_low vref vdd vdd vss varactor
+xhigh p_high n_high tune_high vref vdd vdd vss varactor
 vtune_low tune_low 0 0.4
 vtune_high tune_high 0 1.4
 vbias bias 0 {vdd}

@@ -45,7 +45,7 @@ xplate_n vss vss sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
 xswitch vss vss vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends cap_array_dummy
 
-.subckt cap_array tank_p tank_n b0 b1 b2 b3 vdd vss
+.subckt cap_array tank_p tank_n b0 b1 b2 b3 en vdd vss
 
 * BIT BUFFERS
 * static, second stage sized for up to 96 um of switch gate
@@ -90,9 +90,17 @@ xoff_hold3 off3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * LOW LEVEL
 * about 0.04 vdd for the pull-downs of the units that are in: 81 mV at 1.8 V with no unit in and 67 mV
 * with every unit in (about 0.45 uA a unit into its plate bias), 36 uA at 1.8 V
-xlow_top vdd low vss sky130_fd_pr__res_high_po w=0.35 l=47
+xlow_top low_supply low vss sky130_fd_pr__res_high_po w=0.35 l=47
 xlow_bottom low vss vss sky130_fd_pr__res_high_po w=0.35 l=1.3
 xlow_hold low vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* POWER-DOWN
+* With en low the low level's divider opens. The logic holds every bit in during power-down, so
+* the plate-bias dividers carry no current either. 10 um keeps the switch near 0.5 kohm at ss_cold,
+* 1 percent of the divider.
+xenable_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenable_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlow_switch low_supply en_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * UNITS
 * 1, 2, 4 and 8 units, drawn in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 between the dummies

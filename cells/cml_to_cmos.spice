@@ -1,4 +1,4 @@
-.subckt cml_to_cmos inp inn out ib vdd vss
+.subckt cml_to_cmos inp inn out ib en vdd vss
 
 * BIAS
 * The pair gates are AC-coupled and sit 0.4 V above the tail's Vgs. Taken DC
@@ -44,8 +44,16 @@ xinv2_p out middle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 * FLOOR
 * 0.1 V from the bleed before the clock starts
 xfloor floor vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5   ; 2.5 kohm
-xbleed vdd floor vss sky130_fd_pr__res_high_po w=0.35 l=46   ; 47 kohm, 40 uA at 1.98 V
+xbleed vdd bleed vss sky130_fd_pr__res_high_po w=0.35 l=46   ; 47 kohm, 40 uA at 1.98 V
 xdecap vdd floor sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 0.2 pF
+
+* POWER-DOWN
+* With en low the mirror's gate and the first inverter's input go to vdd, so the inverters rest at
+* the rails with no crowbar current, and the bleed opens. Gate nodes only, so minimum pfets; the
+* bleed switch's 0.5 kohm is 1 percent of its resistor.
+xoff_mirror mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_stage stage en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbleed_switch bleed en floor vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRES
 xw_gate_p gate_p vss wire len=10

@@ -1,13 +1,13 @@
-.subckt lo_analog vdd vss ibias tank_p tank_n vctrl vref_cal hold b0 b1 b2 b3 i_p i_n q_p q_n clk_div
+.subckt lo_analog vdd vss en ibias tank_p tank_n vctrl vref_cal hold b0 b1 b2 b3 i_p i_n q_p q_n clk_div
 
 * BIAS AND CONTROL
-xbias ibias ib_vco ib_qdiv ib_bufi ib_bufq ib_div2 ib_dummy ib_c2c vdd vss bias
+xbias ibias en ib_vco ib_qdiv ib_bufi ib_bufq ib_div2 ib_dummy ib_c2c vdd vss bias
 xmux vctrl vref_cal hold vtune vdd vss vctrl_mux
 
 * TANK
 xcore tank_p tank_n ib_vco vdd vss vco_core
-xvar tank_p tank_n vtune vref_cal vdd vss varactor
-xarray tank_p tank_n b0 b1 b2 b3 vdd vss cap_array
+xvar tank_p tank_n vtune vref_cal en vdd vss varactor
+xarray tank_p tank_n b0 b1 b2 b3 en vdd vss cap_array
 
 * QUADRATURE AND OUTPUTS
 xqdiv tank_p tank_n ip in qp qn ib_qdiv vdd vss quad_divider
@@ -17,8 +17,8 @@ xbufq qp qn q_p q_n ib_bufq vdd vss lo_buffer
 * COUNTER CLOCK
 xdiv2 ip in half_p half_n ib_div2 vdd vss cml_divider
 xdummy qp qn ib_dummy vdd vss cml_divider_dummy
-xc2c half_p half_n half_cmos ib_c2c vdd vss cml_to_cmos
-xtspc half_cmos clk_div vdd vss tspc_div4
+xc2c half_p half_n half_cmos ib_c2c en vdd vss cml_to_cmos
+xtspc half_cmos clk_div en vdd vss tspc_div4
 
 * WIRES
 xw_tank_p tank_p vss wire len=60

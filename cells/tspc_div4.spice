@@ -1,4 +1,4 @@
-.subckt tspc_div4 clk out vdd vss
+.subckt tspc_div4 clk out en vdd vss
 
 * FIRST TOGGLE
 xfirst clk half vdd floor vss static_toggle
@@ -18,7 +18,11 @@ xsecond half out vdd floor vss static_toggle scale=1.5   ; counter clock pin and
 xfloor floor vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5   ; 2.5 kohm
 xbleed_diode knee knee vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbleed knee floor vss sky130_fd_pr__res_high_po w=0.35 l=4   ; 5 kohm
+xbleed knee bleed vss sky130_fd_pr__res_high_po w=0.35 l=4   ; 5 kohm
+* The bleed opens with en low. 6 um holds the switch near 100 ohm at ss_cold, 2 percent of the
+* bleed resistor, so the floor moves by a few mV.
+xbleed_switch bleed en floor vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdecap vdd floor sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; 0.8 pF, 37 mV peak-to-peak at ff_cold
 
 * WIRES

@@ -1,4 +1,4 @@
-.subckt varactor tank_p tank_n vtune vref vdd vss
+.subckt varactor tank_p tank_n vtune vref en vdd vss
 
 * COUPLING
 * 590 fF, about half the depletion capacitance, for a gate swing near 0.3 V peak
@@ -37,7 +37,11 @@ xfilter_c1 vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=30
 * 0 V and the oxide to the n-well at vdd stays within the supply. The follower sits in its own p-well
 * (deep n-well) with its body at its source, for a steeper temperature slope and no body effect.
 xfollow vdd vref_quiet gbias gbias sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-xload gbias vss vss sky130_fd_pr__res_high_po w=2 l=48
+xload gbias load vss sky130_fd_pr__res_high_po w=2 l=48
+* The load opens with en low, so vref may stay at 0.9 V in power-down. Two 10 um switches give
+* about 30 ohm at ss_cold, 1.2 to 2.4 mV of the gate bias at 39 to 81 uA.
+xload_switch0 load en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_switch1 load en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Gate resistors are res_high_po because a MOS pseudo-resistor forward-biases its junction at the
 * negative peak and pumps the gate up.

@@ -5,7 +5,7 @@ export DESIGN_NAME = band_search
 export DESIGN_NICKNAME = band_search
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/band_search.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/band_search.sv $(FLOW_DIR)/../rtl/clock_gate.sv
 export SDC_FILE = $(FLOW_DIR)/constraints.sdc
 export SYNTH_HDL_FRONTEND = slang
 

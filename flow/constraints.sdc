@@ -27,8 +27,10 @@ set_output_delay -clock clk_ref -max 6.25 [all_outputs]
 set_output_delay -clock clk_ref -min 0 [all_outputs]
 
 # rst_n asserts asynchronously and is released through reset_meta and reset_n,
-# and cal_start is sampled by start_meta and start_sync. Both come from outside
-# the reference domain, so neither keeps a timed path from its port.
-set asynchronous_inputs [get_ports {rst_n cal_start}]
+# and cal_start is sampled by start_meta and start_sync. en joins rst_n and opens
+# the clock gate, whose latch takes it while clk_ref is low, so the logic leaves
+# reset through the same two flops. None of them comes from the reference
+# domain, so none keeps a timed path from its port.
+set asynchronous_inputs [get_ports {rst_n en cal_start}]
 set_input_delay -clock clk_ref 0 $asynchronous_inputs
 set_false_path -from $asynchronous_inputs

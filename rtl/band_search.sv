@@ -1,6 +1,7 @@
 // Coarse band search of the LO capacitor array against the reference clock.
 module band_search (
   input  logic        clk_ref,
+  input  logic        en,             // power-down when low
   input  logic        rst_n,
   input  logic        cal_start,
   input  logic [10:0] target,         // half counts, round(f_I / 2 MHz)
@@ -37,18 +38,27 @@ module band_search (
   wire window = state[0];
   wire clear  = state[1];
 
+  // CLOCK GATE AND POWER-DOWN
+  // clk_ref stops at the root while en is low, because 30 flops clocked at
+  // 32 MHz would draw about ten times the power-down current. en low also
+  // holds every flop in reset.
+  logic clk;
+  wire  reset_request_n = rst_n & en;
+
+  clock_gate gate (.clk_in(clk_ref), .enable(en), .clk_out(clk));
+
   // RESET SYNCHRONISER
   logic reset_meta, reset_n;
 
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) {reset_meta, reset_n} <= 2'b00;
+  always_ff @(posedge clk or negedge reset_request_n)
+    if (!reset_request_n) {reset_meta, reset_n} <= 2'b00;
     else        {reset_meta, reset_n} <= {1'b1, reset_meta};
 
   // CAL_START EDGE
   // These flops reset high, so a cal_start held through reset gives no edge.
   logic start_meta, start_sync, start_last;
 
-  always_ff @(posedge clk_ref or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) {start_meta, start_sync, start_last} <= 3'b111;
     else          {start_meta, start_sync, start_last} <= {cal_start, start_meta, start_sync};
 
@@ -60,7 +70,7 @@ module band_search (
   logic [7:0] bias_count;
   wire        bias_ready = (bias_count == BIAS_CYCLES);
 
-  always_ff @(posedge clk_ref or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)         bias_count <= '0;
     else if (!bias_ready) bias_count <= bias_count + 8'd1;
 
@@ -116,7 +126,7 @@ module band_search (
   wire start_search = !started || (start_edge && !override_en);
 
   // SEQUENCER
-  always_ff @(posedge clk_ref or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state          <= WAIT;
       timer          <= '0;
@@ -127,7 +137,7 @@ module band_search (
       trial          <= 4'b1000;
       kept           <= '0;
       kept_half      <= '0;
-      code           <= 4'b1000;
+      code           <= 4'b1111;          // every unit in, so no plate-bias current in power-down
       hold           <= 1'b0;
       cal_done       <= 1'b0;
       cal_error      <= 1'b0;

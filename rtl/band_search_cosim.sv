@@ -1,11 +1,12 @@
 // Band search with one input and one output vector for d_cosim.
 module band_search_cosim (
-  input  logic [20:0] din,
+  input  logic [21:0] din,
   output logic [16:0] dout
 );
 
   band_search search (
     .clk_ref       (din[0]),
+    .en            (din[21]),
     .clk_div       (din[1]),
     .rst_n         (din[2]),
     .cal_start     (din[3]),

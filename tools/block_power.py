@@ -69,6 +69,7 @@ def deck(corner):
         "vloop vctrl 0 0.9",
         "vcal vref_cal 0 0.9",
         "vhold hold 0 {vdd}",
+        "ven en 0 {vdd}",
         *bits,
         *sources,
         "",

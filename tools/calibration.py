@@ -131,19 +131,19 @@ def counted_tank(values, control):
 def search_logic(inputs, targets):
     """The band search in d_cosim, counting clk_div from the toggles and driving b0 to b3 and hold.
 
-    inputs are the nets of clk_ref, rst_n, cal_start, override_en, window_short and code_override
-    from bit 0; targets the nets of target from bit 0. A net named low is held at 0 V here.
+    inputs are the nets of clk_ref, rst_n, cal_start, override_en, window_short, code_override
+    from bit 0 and en; targets the nets of target from bit 0. A net named low is held at 0 V here.
     """
-    if len(inputs) != 9 or len(targets) != 11:
-        raise BenchError(f"search logic: {len(inputs)} inputs and {len(targets)} target bits, expected 9 and 11")
+    if len(inputs) != 10 or len(targets) != 11:
+        raise BenchError(f"search logic: {len(inputs)} inputs and {len(targets)} target bits, expected 10 and 11")
     return [
         "* LOGIC",
         "vlow low 0 0",
-        f"aref [{' '.join(inputs)}] [d0 d2 d3 d4 d5 d6 d7 d8 d9] logic_in",
+        f"aref [{' '.join(inputs)}] [d0 d2 d3 d4 d5 d6 d7 d8 d9 d10] logic_in",
         f"atarget [{' '.join(targets)}] [{' '.join(f't{bit}' for bit in range(11))}] logic_in",
         ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "* d_cosim lists each vector from its MSB: din[20] first, dout[16] first.",
-        f"asearch [{' '.join(f't{bit}' for bit in reversed(range(11)))} d9 d8 d7 d6 d5 d4 d3 d2 clk_div d0]",
+        "* d_cosim lists each vector from its MSB: din[21] first, dout[16] first.",
+        f"asearch [d10 {' '.join(f't{bit}' for bit in reversed(range(11)))} d9 d8 d7 d6 d5 d4 d3 d2 clk_div d0]",
         f"+ [{' '.join(f'o{bit}' for bit in reversed(range(17)))}] search_model",
         "* The logic answers 20 ps after its inputs, longer than any time step, so that d_cosim never cuts one.",
         f".model search_model d_cosim simulation=\"{COSIM}\" delay=20p",
@@ -187,7 +187,7 @@ def search_deck(values, target, case):
         f"* Hold sets {HOLD_VOLTAGE} V; the loop sits at {LOOP_VOLTAGE} V otherwise, so a window counted without hold reads far off.",
         f"bvctrl vctrl 0 v = {LOOP_VOLTAGE} - {LOOP_VOLTAGE - HOLD_VOLTAGE}*v(hold)/{{vdd}}", "",
         *counted_tank(values, "vctrl"), "",
-        *search_logic(["clk_ref", "rst_n", "cal_start", "low", "low", "low", "low", "low", "low"],
+        *search_logic(["clk_ref", "rst_n", "cal_start", "low", "low", "low", "low", "low", "low", "vdd"],
                       [f"target{bit}" for bit in range(11)]),
     ]
     outputs = " ".join(f"o{bit}" for bit in range(17))

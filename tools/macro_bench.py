@@ -20,7 +20,7 @@ MODEL_STOP = 420e-9               # s, past cal_done of the first window
 MODEL_STEP = 2e-12                # max step of the model run, as in the calibration searches
 
 # Override on, code 8, short window, no target: clk_ref, rst_n, cal_start, override_en, window_short, code_override 0 to 3
-OVERRIDE = ["clk_ref", "rst_n", "low", "vdd", "vdd", "low", "low", "low", "vdd"]
+OVERRIDE = ["clk_ref", "rst_n", "low", "vdd", "vdd", "low", "low", "low", "vdd", "vdd"]
 LOGIC_OUTPUTS = " ".join(f"o{bit}" for bit in range(17))
 
 
@@ -56,8 +56,12 @@ cclk clk_ref 0 5f
 vrst rst_source 0 pwl(0 0 1n 0 1.05n {{vdd}})
 rrst rst_source rst_n 50
 
+* ENABLE
+ven en_source 0 {{vdd}}
+ren en_source en 50
+
 * MACRO
-xlo vdd 0 ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3
+xlo vdd 0 en ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3
 + i_p i_n q_p q_n clk_div lo_analog
 
 * MIXER LOADS
@@ -70,10 +74,10 @@ cload_q_n q_n 0 100f
 * Inputs: override on, code 8, short window, target 0. The counter clock is
 * the TSPC output with a standard-cell pin load.
 ccounter clk_div 0 2f
-aadc [clk_ref clk_div rst_n low vdd vdd low low low vdd] [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9] to_digital
+aadc [clk_ref clk_div rst_n low vdd vdd low low low vdd en] [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10] to_digital
 aadc_target [low low low low low low low low low low low] [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10] to_digital
-* d_cosim lists each vector from its MSB: din[20] first, dout[16] first.
-asearch [t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
+* d_cosim lists each vector from its MSB: din[21] first, dout[16] first.
+asearch [d10 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + [o16 o15 o14 o13 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] search_model
 adac [o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 o16]
 + [code0_out code1_out code2_out code3_out hold_out done cal_error n0 n1 n2 n3 n4 n5 n6 n7 n8 n9] to_analog

@@ -9,7 +9,8 @@ module band_search_reset_tb;
   logic        clk_ref = 1'b0;
   logic        clk_div = 1'b0;
   logic        div_running = 1'b0;
-  logic        rst_n = 1'bx;                // power-up
+  logic        en = 1'bx;                   // power-up
+  logic        rst_n = 1'bx;
   logic        cal_start = 1'b0;
   logic [10:0] target = 11'd1220;
   logic        override_en = 1'b0;
@@ -51,6 +52,7 @@ module band_search_reset_tb;
   // with clk_div stopped.
   initial begin
     #(1.0);
+    en = 1'b1;
     rst_n = 1'b0;
     #(1.0);
     sample("reset, no clocks");
@@ -70,6 +72,20 @@ module band_search_reset_tb;
     run("reset, override", 4);
     rst_n = 1'b1;
     run("override", 100);
+
+    // en low holds the logic in reset whatever rst_n does, with both clocks running.
+    override_en = 1'b0;
+    window_short = 1'b0;
+    en = 1'b0;
+    run("power-down", 4);
+    rst_n = 1'b0;
+    run("power-down and reset", 4);
+    rst_n = 1'b1;
+    run("power-down, rst_n released", 100);
+    en = 1'b1;
+    run("wake-up search", 500);
+    en = 1'b0;
+    run("power-down in mid-search", 100);
 
     $display("samples = %0d", samples);
     $display("reset_unknown_outputs = %0d", unknown);

@@ -13,6 +13,7 @@ module band_search_tb;
   // DUT
   logic        clk_ref = 1'b0;
   logic        clk_div = 1'b0;
+  logic        en = 1'b1;
   logic        rst_n = 1'b0;
   logic        cal_start = 1'b0;
   logic [10:0] target = 11'd1220;
@@ -133,6 +134,11 @@ module band_search_tb;
             $sformatf("count %0d at code %0d, model %0.2f", count, window_code, expected));
     end
   end
+
+  // Edges of the gated reference clock, for the power-down case
+  int gated_edges = 0;
+
+  always @(posedge dut.clk) gated_edges++;
 
   // SEQUENCES
   task automatic cycles(input int number);
@@ -327,6 +333,30 @@ module band_search_tb;
     check(high_passes > 0, "count one high: no window passed on a high count");
     $display("high_passes = %0d", high_passes);
     set_model(5.35e9, 0.02969, 1.0, 2.0, 4.0, 8.0);
+
+    // Power-down in mid-search
+    // en falls inside the third window. Every output returns to its reset
+    // value at once and the gated clock stops. The next wake-up waits for the
+    // bias again and searches again.
+    target = half_counts(2.402e9);
+    pulse_start();
+    cycles(180);
+    check(hold && !cal_done, "power-down: search not running");
+    @(negedge clk_ref);
+    en = 1'b0;
+    #(1000.0);
+    check(code == 4'd15 && !hold && !cal_done && !cal_error && count == '0,
+          "power-down: outputs not at their reset values");
+    gated_edges = 0;
+    cycles(100);
+    check(gated_edges == 0, $sformatf("power-down: %0d gated clock edges", gated_edges));
+    check(code == 4'd15 && !hold && !cal_done, "power-down: outputs moved");
+    @(negedge clk_ref);
+    en = 1'b1;
+    reset_time = $realtime;
+    start_time = $realtime;
+    wait_done("wake-up search");
+    check_result("wake-up search", half_counts(2.402e9));
 
     // Short window search completes
     window_short = 1'b1;
