@@ -24,6 +24,13 @@ TRACK = 0.15
 SLICE = 42.0
 INVERTER_X, BUFFER_X, ISO_X, DRIVE_HOLD_X = -6.5, -3.0, 3.5, 15.0
 VDD_LINE = (8.8, 9.2)
+
+# POWER-DOWN
+# offsets from the low slice; the upper leg's supply comes down on met2 from the switch
+SWITCH_X, SWITCH_Y = 9.8, 21.0
+INVERTER_N_X, INVERTER_P_X, INVERTER_Y = 14.8, 18.8, 22.0
+EN_N_X = 12.8
+SUPPLY_ROW = (15.8, 16.5)
 PFET_WIDTH = [1, 2, 4, 8]
 
 
@@ -324,8 +331,7 @@ def low_slice(block, devices, x):
     offset = RES_Y - shapes(top_cell, "li")[0][0][1]
     first, second = resistor(block, top_cell, x - 4.0, offset)
     contact(block, first, "met1")
-    block.rect("met1", first[0], VDD_LINE[0], first[2], first[3])
-    block.via(first[0], VDD_LINE[0], first[2], VDD_LINE[1], "met1", "met2")
+    block.via(first[0], SUPPLY_ROW[0], first[2], SUPPLY_ROW[1], "met1", "met2")
     contact(block, second, "met1")
     low = line("low", False)
     block.rect("met1", second[0], low[0], second[2], second[3])
@@ -344,6 +350,70 @@ def low_slice(block, devices, x):
     hold(block, hold_cell, x + 1.0, -1, node_x, -(RES_Y + 0.4))
     block.tap(x + VSS_X - 0.25, -2.0, x + VSS_X + 0.25, 2.0)
     down_to(block, (x + VSS_X - 0.25, -2.0, x + VSS_X + 0.25, 2.0), "vss", False)
+
+    power_down(block, devices, x, first[0])
+
+
+def power_down(block, devices, x, supply_x):
+    """The upper leg's supply switch and its gate inverter, right of the low slice."""
+    switch = devices.get("pfet_01v8", "array_low_switch", w=10, l=0.15, nf=1, guard=1, topc=1, botc=0,
+                         viagb=100, viagt=100)
+    nfet = devices.get("nfet_01v8", "array_enable_n", w=0.42, l=0.15, nf=1, guard=1, topc=1, botc=0,
+                       viagb=100, viagt=100)
+    pfet = devices.get("pfet_01v8", "array_enable_p", w=1, l=0.15, nf=1, guard=1, topc=1, botc=0,
+                       viagb=100, viagt=100)
+    vss = line("vss", True)
+
+    # Every device here has its gate pad at the top, so the left strip runs straight down through
+    # its own guard ring, which ties the ring to the strip's rail, and on to that rail.
+    def rail(cell, cx, cy, rail_y):
+        (sx0, sy0), (sx1, _) = shapes(cell, "met1")[2]
+        block.rect("met1", cx + sx0, rail_y[0], cx + sx1, cy + sy0)
+        block.via(cx + sx0, rail_y[0], cx + sx1, rail_y[1], "met1", "met2")
+
+    def drain(cell, cx, cy):
+        (dx0, dy0), (dx1, dy1) = shapes(cell, "met1")[-1]
+        middle_x, middle_y = cx + (dx0 + dx1) / 2, cy + (dy0 + dy1) / 2
+        block.via(middle_x - 0.075, middle_y - 0.075, middle_x + 0.075, middle_y + 0.075, "met1", "met2")
+        return middle_x, middle_y
+
+    def gate_pad(cell, cx, cy):
+        (gx0, gy0), (gx1, gy1) = next(b for b in shapes(cell, "met1") if b[1][0] - b[0][0] < 0.3 and b[1][1] - b[0][1] < 0.3)
+        return cx + gx0, cy + gy0, cx + gx1, cy + gy1
+
+    # supply switch, drain to the upper leg
+    sx, sy = x + SWITCH_X, SWITCH_Y
+    block.place(switch, sx, sy)
+    rail(switch, sx, sy, VDD_LINE)
+    (dx0, dy0), (dx1, _) = shapes(switch, "met1")[-1]
+    block.via(sx + (dx0 + dx1) / 2 - 0.075, SUPPLY_ROW[0] + 0.1, sx + (dx0 + dx1) / 2 + 0.075, SUPPLY_ROW[1],
+              "met1", "met2")
+    block.rect("met2", supply_x, SUPPLY_ROW[0], sx + dx1 + 0.045, SUPPLY_ROW[1])
+
+    # switch gate out to the right of its ring
+    gx0, gy0, gx1, gy1 = gate_pad(switch, sx, sy)
+    block.rect("met1", gx0, gy0, sx + 1.7, gy1)
+    block.via(sx + 1.4, gy0, sx + 1.7, gy1, "met1", "met2")
+
+    # inverter, gate pads level so one row joins them
+    nx, ny = x + INVERTER_N_X, INVERTER_Y
+    n_pad = gate_pad(nfet, 0, 0)
+    p_pad = gate_pad(pfet, 0, 0)
+    px, py = x + INVERTER_P_X, INVERTER_Y + n_pad[1] - p_pad[1]
+    block.place(nfet, nx, ny)
+    block.place(pfet, px, py)
+    rail(nfet, nx, ny, vss)
+    rail(pfet, px, py, VDD_LINE)
+    block.rect("met1", nx + n_pad[0], ny + n_pad[1], px + p_pad[2], ny + n_pad[3])
+    block.label("en", "met1", (nx + px) / 2, ny + (n_pad[1] + n_pad[3]) / 2)
+
+    # inverter output to the switch gate
+    n_drain = drain(nfet, nx, ny)
+    p_drain = drain(pfet, px, py)
+    low, high = min(n_drain[1], p_drain[1]) - 0.16, max(n_drain[1], p_drain[1]) + 0.16
+    block.rect("met2", x + EN_N_X - 0.16, low, p_drain[0] + 0.16, high)
+    block.rect("met2", x + EN_N_X - 0.16, low, x + EN_N_X + 0.16, gy1 + 0.045)
+    block.rect("met2", sx + 1.4, gy0 - 0.045, x + EN_N_X + 0.16, gy1 + 0.045)
 
 
 # BLOCK
@@ -366,7 +436,7 @@ def draw(block, devices):
 
     # buses and lines along the row
     left = -PITCH / 2
-    right = low_x + 6.0
+    right = low_x + 21.0
 
     # A met3 shield on vss covers the bit lines along the buses, with a gap at each plate riser. With
     # off0 next to the bus, 2.5 fF from tank_p took a bit buffer to 1.9825 V at ff_cold; the vss line

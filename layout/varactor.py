@@ -29,6 +29,7 @@ GATE_RES_Y = -51.6
 GBIAS_BUS = -54.35
 FOLLOWER_Y = -72.0
 LOAD_Y = -59.0
+SWITCH_X, SWITCH_Y = 31.0, -53.5    # load switch right of the gate resistor, clear of the filter MIM
 GBIAS_X, VREF_X, VDD_X, VSS_X = 10.0, 2.0, -10.0, 20.0
 BOTTOM = -98.0
 # Isolated p-well: the n-well ring lies 0.4 um outside and 1.03 um inside the deep n-well edge.
@@ -53,11 +54,14 @@ def draw(block, devices):
     filter_res = devices.drawn("res_high_po_0p35", "varactor_filter_res", w=0.35, l=22, guard=0,
                                nx=FILTER_SEGMENTS)
     filter_mim = devices.get("cap_mim_m3_1", "varactor_filter_cap", w=22, l=30)
+    # both load switches as the two fingers of one device
+    switch = devices.get("nfet_01v8", "varactor_load_switch", w=10, l=0.15, nf=2, guard=1, viagb=100, viagt=100)
 
     draw_array(block, pfet)
     draw_coupling(block, mim)
     draw_gate_resistors(block, gate_res)
     draw_follower(block, nfet, load_res)
+    draw_load_switch(block, switch)
     draw_filter(block, filter_res, filter_mim)
 
 
@@ -233,7 +237,38 @@ def draw_follower(block, nfet, load):
     block.via(x - ty1, LOAD_Y + tx0, x - ty0, LOAD_Y + tx1, "met1", "met2")
     block.rect("met2", x - ty0 - 0.9, LOAD_Y + tx0, x - ty0, GBIAS_BUS + 0.4)
     block.rect("met2", x - ty0 - 0.9, GBIAS_BUS - 0.4, -abs(COLUMNS[0]) + GATE_OFFSET, GBIAS_BUS + 0.4)
-    block.via(x - by1, LOAD_Y + bx0, x - by0, LOAD_Y + bx1, "met1", "met3")
+    # vss end down to met2, on to the load switch's drain
+    block.via(x - by1, LOAD_Y + bx0, x - by0, LOAD_Y + bx1, "met1", "met2")
+    block.rect("met2", VSS_X + 0.2, LOAD_Y + bx0, VSS_X + 1.0, SWITCH_Y - 3.2)
+    block.rect("met2", VSS_X + 0.2, SWITCH_Y - 4.0, SWITCH_X + 0.16, SWITCH_Y - 3.2)
+
+
+def draw_load_switch(block, switch):
+    cx, cy = SWITCH_X, SWITCH_Y
+    block.place(switch, cx, cy)
+    sd = strips(switch)
+    source_left, drain, source_right = sd
+    (_, low), (_, _) = min(shapes(switch, "met1"), key=lambda b: b[0][1])
+    (_, ring_low), (_, ring_high) = max(shapes(switch, "met1"), key=lambda b: b[0][1])
+
+    # drain from the load
+    block.via(cx + drain - 0.075, cy - 4.0, cx + drain + 0.075, cy - 3.2, "met1", "met2")
+
+    # sources to the top of the guard ring, the ring to the array's vss ring
+    for s in (source_left, source_right):
+        block.via(cx + s - 0.075, cy + 1.6, cx + s + 0.075, cy + 2.4, "met1", "met2")
+    block.rect("met2", cx + source_left - 0.16, cy + 1.6, cx + source_right + 0.16, cy + 2.4)
+    block.rect("met2", cx + source_left - 0.16, cy + 1.6, cx + source_left + 0.16, cy + ring_high)
+    point_via(block, cx + source_left, cy + (ring_low + ring_high) / 2, "met1", "met2")
+    block.rect("met1", cx - 0.8, cy + ring_high, cx - 0.2, -45.5)
+
+    # Each finger's gate is contacted at one end only, the left at the bottom and the right at
+    # the top, so both rows leave to the right and join beside the ring.
+    _, _, pads = gate_pads(switch)
+    for (px0, py0), (px1, py1) in pads:
+        block.rect("met1", cx + px0, cy + py0, cx + 2.0, cy + py1)
+    block.rect("met1", cx + 1.6, cy + min(b[0][1] for b in pads), cx + 2.0, cy + max(b[1][1] for b in pads))
+    block.label("en", "met1", cx + 1.8, cy)
 
 
 def draw_filter(block, res, mim):
