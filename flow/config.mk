@@ -15,6 +15,12 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The power-down current of the logic is read at the typical and fast-hot
+# libraries, each at its own supply.
+export POWER_TYPICAL_LIB = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+export POWER_TYPICAL_VOLTS = 1.80
+export POWER_FAST_HOT_LIB = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export POWER_FAST_HOT_VOLTS = 1.95
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 

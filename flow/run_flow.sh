@@ -34,6 +34,22 @@ fi
 violations=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
   "$logs/5_2_route.json") || { echo "no violation count in $logs/5_2_route.json" >&2; exit 1; }
 
+# POWER-DOWN CURRENT
+make -C "$FLOW_HOME" "${orfs[@]}" run RUN_SCRIPT="$root/flow/power.tcl" RUN_LOG_NAME_STEM=power \
+  > "$work/power.log" 2>&1 || { tail -30 "$work/power.log" >&2; exit 1; }
+power=()
+for corner in typical fast_hot; do
+  for part in leakage_ua clock_gate_ua ua; do
+    line=$(grep -E "^powerdown_logic_${corner}_${part} = [0-9.eE+-]+$" "$work/power.log" || true)
+    if [ -z "$line" ]; then
+      echo "no powerdown_logic_${corner}_${part} in $work/power.log" >&2
+      exit 1
+    fi
+    power+=("$line")
+  done
+done
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
+printf "%s\n" "${power[@]}"

@@ -6,7 +6,7 @@ module clock_gate (
 );
 
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 cell (.CLK(clk_in), .GATE(enable), .GCLK(clk_out));
+  sky130_fd_sc_hd__dlclkp_1 latch_gate (.CLK(clk_in), .GATE(enable), .GCLK(clk_out));
 `else
   // SIMULATION MODEL
   logic enable_latched;

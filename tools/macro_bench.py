@@ -26,15 +26,16 @@ LOGIC_OUTPUTS = " ".join(f"o{bit}" for bit in range(17))
 
 # TRANSISTORS
 
-def transistor_deck():
-    body = f"""\
+def macro_lines(reference, enable):
+    """The macro with its logic, inputs and loads; reference and enable are the lines of the ibias and en sources."""
+    return f"""\
 .include {ROOT}/cells/lo_analog.spice
 .include {ROOT}/cells/cml_divider.spice
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}
 vlow low 0 0
-iref vdd ibias 50u
+{reference}
 
 * TANK
 xinductor tank_p tank_n vdd tank_inductor
@@ -57,7 +58,7 @@ vrst rst_source 0 pwl(0 0 1n 0 1.05n {{vdd}})
 rrst rst_source rst_n 50
 
 * ENABLE
-ven en_source 0 {{vdd}}
+{enable}
 ren en_source en 50
 
 * MACRO
@@ -90,14 +91,18 @@ rcode0 code0_out code0 1k
 rcode1 code1_out code1 1k
 rcode2 code2_out code2 1k
 rcode3 code3_out code3 1k
-rhold hold_out hold 1k
+rhold hold_out hold 1k"""
+
+
+def transistor_deck():
+    body = macro_lines("iref vdd ibias 50u", "ven en_source 0 {vdd}") + """
 
 * START
 * A 50 mV kick on the tank starts the oscillation deterministically, and the
 * dividers start from a set state.
-.ic v(tank_p)={{vdd+0.05}} v(tank_n)={{vdd-0.05}}
-+ v(xlo.ip)={{vdd}} v(xlo.in)={{vdd-0.75}} v(xlo.qp)={{vdd}} v(xlo.qn)={{vdd-0.75}}
-+ v(xlo.half_p)={{vdd}} v(xlo.half_n)={{vdd-0.75}}
+.ic v(tank_p)={vdd+0.05} v(tank_n)={vdd-0.05}
++ v(xlo.ip)={vdd} v(xlo.in)={vdd-0.75} v(xlo.qp)={vdd} v(xlo.qn)={vdd-0.75}
++ v(xlo.half_p)={vdd} v(xlo.half_n)={vdd-0.75}
 
 * Saved from 150 ns, because the logic's events before the start of the saved
 * data are lost too, and the count window opens at 190 ns.

@@ -115,7 +115,7 @@ def deck(corner, stop):
         "",
         "* BIAS AND CONTROL",
         "* The buffer and divider outputs of the bias block are open, where a pfet mirror draws no current.",
-        instance("bias", "bias", {"ibias": "ibias", "ib_vco": "ib_vco", "ib_qdiv": "ib_qdiv",
+        instance("bias", "bias", {"ibias": "ibias", "en": "vdd", "ib_vco": "ib_vco", "ib_qdiv": "ib_qdiv",
                                   "ib_bufi": "ib_bufi", "ib_bufq": "ib_bufq", "ib_div2": "ib_div2",
                                   "ib_dummy": "ib_dummy", "ib_c2c": "ib_c2c", **rails}),
         instance("mux", "vctrl_mux", {"vctrl": "vctrl", "vref_cal": "vref_cal", "hold": "hold",

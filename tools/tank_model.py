@@ -94,13 +94,13 @@ def driven(name, block, amplitude, frequency):
 
 def varactor(name, control, amplitude, frequency):
     return driven(name, f"vtune_{name} {name}_tune 0 {control}\nrcal_{name} cal {name}_ref 1k\n"
-                        f"x{name} {name}_p {name}_n {name}_tune {name}_ref vdd vss varactor", amplitude, frequency)
+                        f"x{name} {name}_p {name}_n {name}_tune {name}_ref vdd vdd vss varactor", amplitude, frequency)
 
 
 def array(name, code, amplitude, frequency):
     bits = [f"{name}_b{bit}" for bit in range(4)]
     sources = "\n".join(f"vbit_{name}_{bit} {net} 0 {{vdd*{(code >> bit) & 1}}}" for bit, net in enumerate(bits))
-    return driven(name, f"{sources}\nx{name} {name}_p {name}_n {' '.join(bits)} vdd vss cap_array", amplitude, frequency)
+    return driven(name, f"{sources}\nx{name} {name}_p {name}_n {' '.join(bits)} vdd vdd vss cap_array", amplitude, frequency)
 
 
 def tank_copy(name, amplitude, frequency):
@@ -120,9 +120,9 @@ def tank_copy(name, amplitude, frequency):
         f"x{name}_divider {name}_pair_p {name}_pair_n {name}_ip {name}_in {name}_qp {name}_qn {name}_divider_ib vdd vss"
         " quad_divider",
         f"vtune_{name} {name}_tune vss 0.9", f"rcal_{name} cal {name}_ref 1k",
-        f"x{name}_varactor {name}_load_p {name}_load_n {name}_tune {name}_ref vdd vss varactor",
+        f"x{name}_varactor {name}_load_p {name}_load_n {name}_tune {name}_ref vdd vdd vss varactor",
         *(f"vbit_{name}_{bit} {net} vss {{vdd*{(8 >> bit) & 1}}}" for bit, net in enumerate(bits)),
-        f"x{name}_array {name}_load_p {name}_load_n {' '.join(bits)} vdd vss cap_array",
+        f"x{name}_array {name}_load_p {name}_load_n {' '.join(bits)} vdd vdd vss cap_array",
         f"x{name}_wire_p {name}_load_p vss wire len=60", f"x{name}_wire_n {name}_load_n vss wire len=60",
         f"x{name}_wire_tune {name}_tune vss wire len=80",
     ], frequency, {f"{name}_{part}": f"(i(vprobe_{name}_{part}_p)-i(vprobe_{name}_{part}_n))/2" for part in ("pair", "load")})
