@@ -314,6 +314,29 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - A pending row whose reason starts with 'tool:', and a source column in the README's results
        table.
      - ``signoff/pending`` (``figure_sources``); README
+   * - 37
+     - Power-down current hid the logic. With en low and clk_ref still at 32 MHz, about 30 flops
+       and their clock tree draw about 13 uA against 1 uA, and d_cosim draws nothing from vdd, so a
+       transient alone passes.
+     - major
+     - clk_ref is gated by en at the logic's root with the library's clock-gating cell
+       (sky130_fd_sc_hd__dlclkp_1), and en holds every flop in reset. The logic's share is read
+       from the routed flow's power report at the typical and fast-hot Liberty corners, its
+       leakage and clock-gate parts labelled, beside the analog share from a transient with
+       clk_ref running.
+     - rows ``powerdown_analog_typical``, ``powerdown_analog_corners``,
+       ``powerdown_analog_fast_hot``, ``powerdown_logic_typical`` and ``powerdown_logic_fast_hot``
+   * - 38
+     - The first search after wake-up could read an unsettled VCO. The bias settles in about 3.4 us
+       at ss_cold against the old 3.0 us wait, and a vref_cal filter starting from 0 V is 45 mV short
+       at 3 us.
+     - major
+     - The wait is 224 reference cycles (7 us), vref_cal stays on its filter through power-down, and
+       ibias and vref_cal are settled before en rises. The wake-up bench compares the tank in its
+       state at the earliest first window with its settled state, at ss_cold and at sf, 1.62 V,
+       105 C, and drops en inside a count window.
+     - rows ``wake_up_first_window``, ``wake_up_rails`` and ``wake_up_counts_again`` (ss_cold and
+       the crossing sf_1v62_hot); the power-up record
    * - 39
      - The reach need binds at the lowest code kept, with parity. Target plus 5 half counts acts as
        plus 6 for an even target, so the fixed need is 42 MHz, and at ff_cold the code for 2.400 GHz

@@ -7,12 +7,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_power  # noqa: E402
 import calibration  # noqa: E402
 import macro_bench  # noqa: E402
 import measure  # noqa: E402
+import ngspice_run  # noqa: E402
 import tank_model  # noqa: E402
 from tank_model import BenchError, Runner, echoed  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 31.25e-9
 ENABLE_RISE = 20e-9
 
@@ -26,9 +29,13 @@ SETTLE_STOP = 20e-6
 DIVISION = 16               # VCO periods a clk_div period
 FREQUENCY_SPAN = (120e-9, 200e-9)
 TANK_STOP = 200e-9
+DAMPING = 20                # ohm across the tank while the bias settles, against the core's -110 ohm
 
-# Nodes that a source drives, and so take no initial condition.
-DRIVEN = {"vdd", "low", "loop", "cal", "clk_source", "rst_source", "en_source", "0"}
+# Nodes of the settle run that the tank runs start from: every node inside the macro and its
+# analog inputs, but not the bias outputs that are open in the settle run, and not the tank, whose
+# inductor would have to carry a current for any other start than the kick.
+INPUTS = {"ibias", "vctrl", "vref_cal"}
+OPEN = {f"xlo.ib_{block}" for block in ("qdiv", "bufi", "bufq", "div2", "dummy", "c2c")}
 
 # EN FALLING MID-COUNT
 # The override count's window is open from about 190 to 315 ns; en falls inside it,
@@ -39,7 +46,7 @@ MID_STOP = 1.75e-6
 MID_CHECK = (1.15e-6, 1.2e-6)
 RAIL_TOLERANCE = 0.1        # V
 # Nets of the macro that drive a CMOS gate, or a mirror gate that power-down clamps.
-GATE_NETS = ["b0", "b1", "b2", "b3", "hold", "clk_div", "xlo.half_cmos", "xlo.ib_vco", "xlo.ib_qdiv",
+GATE_NETS = ["code0", "code1", "code2", "code3", "hold", "clk_div", "xlo.half_cmos", "xlo.ib_vco", "xlo.ib_qdiv",
              "xlo.ib_bufi", "xlo.ib_bufq", "xlo.ib_div2", "xlo.ib_dummy", "xlo.ib_c2c", "ibias"]
 
 
@@ -66,16 +73,16 @@ def read_raw(path):
 
 
 def state_at(names, values, moment):
-    """Node voltages at one moment, interpolated, for .ic: no branch, device-internal or driven node."""
+    """Node voltages at one moment, interpolated, for .ic."""
     time = values[:, names.index("time")]
-    if not time[0] <= moment <= time[-1]:
+    if not time[0] <= moment <= time[-1] * (1 + 1e-9):
         raise BenchError(f"state at {moment * 1e6:.3f} us lies outside the run")
     state = {}
     for index, name in enumerate(names):
         node = name[2:-1] if name.startswith("v(") else name
         if "#" in node or "(" in node or node == "time":
             continue
-        if node not in DRIVEN:
+        if (node.startswith("xlo.") or node in INPUTS) and node not in OPEN:
             state[node] = float(np.interp(moment, time, values[:, index]))
     return state
 
@@ -88,15 +95,70 @@ def enable_pwl(*edges):
     return f"ven en_source 0 pwl({points})"
 
 
+def settle_lines():
+    """lo_analog with the blocks that set the tank's slow nodes only: bias, mux, core, varactor and array.
+
+    The dividers are left out because, with the tank held still, they run free near their own
+    frequency and would hold the run to picosecond steps. Their bias outputs are open, where a pMOS
+    mirror output draws no current and its gate settles as in the macro. The instance names are the
+    macro's, so the saved nodes carry the names that the tank runs give them.
+    """
+    kept, wires, ports = [], [], None
+    for line in block_power.body("lo_analog"):
+        fields = line.split()
+        if fields[0] in ("xbias", "xmux", "xcore", "xvar", "xarray"):
+            kept.append(line)
+        elif fields[0].startswith("xw_"):
+            wires.append(fields)
+    used = {net for line in kept for net in line.split()[1:-1]}
+    kept += [" ".join(fields) for fields in wires if fields[1] in used]
+    for line in ngspice_run._logical_lines((ROOT / "cells" / "lo_analog.spice").read_text()):
+        if line.split()[:2] == [".subckt", "lo_analog"]:
+            ports = line.split()[2:]
+    if ports is None:
+        raise BenchError("cells/lo_analog.spice: no subcircuit lo_analog")
+    return [f".subckt lo_settle {' '.join(ports)}", *kept, ".ends lo_settle"]
+
+
+def analog_inputs():
+    """Supply, ibias, inductor and the control inputs as in the macro bench; code 8 and hold low from rails.
+
+    The logic is left out of the settle and tank runs: after its reset it would drive code 15 for
+    the first two reference cycles, and the array's plates would still be settling from it."""
+    return [
+        "* SUPPLY, BIAS AND INPUTS AS IN THE MACRO BENCH",
+        "vsupply vdd 0 {vdd}",
+        "iref vdd ibias 50u",
+        "xinductor tank_p tank_n vdd tank_inductor",
+        "vloop loop 0 0.9", "rloop loop vctrl 10k",
+        "vcal cal 0 0.9", "rcal cal vref_cal 1k",
+        "",
+        "* CODE 8 AND HOLD LOW, through a standard cell's output resistance",
+        "rcode0 code0 0 1k", "rcode1 code1 0 1k", "rcode2 code2 0 1k", "rcode3 code3 vdd 1k", "rhold hold 0 1k",
+        "",
+    ]
+
+
 def settle_run(runner):
     """en rises at 20 ns from power-down with ibias and vref_cal present, and every node is saved."""
-    body = macro_bench.macro_lines("iref vdd ibias 50u", enable_pwl((0, 0), (ENABLE_RISE, 0), (ENABLE_RISE + 1e-9, 1)))
-    body += f"""
-
-* The tank is not kicked, so it stays still and the run takes long steps through the bias's settling.
-.tran 5n {SETTLE_STOP:.6e}
-.save all"""
-    runner.run("settle", "Whole LO macro leaving power-down at code 8, tank still", body,
+    body = "\n".join([
+        *analog_inputs(),
+        "* ENABLE",
+        enable_pwl((0, 0), (ENABLE_RISE, 0), (ENABLE_RISE + 1e-9, 1)),
+        "ren en_source en 50",
+        "",
+        "* MACRO",
+        "xlo vdd 0 en ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3",
+        "+ i_p i_n q_p q_n clk_div lo_settle",
+        *settle_lines(),
+        "",
+        "* A resistor across the tank holds it still, so that the run takes long steps through the",
+        "* bias's settling. Both tank nodes sit at vdd through the inductor, so it carries no DC current.",
+        f"rdamp tank_p tank_n {DAMPING:g}",
+        f".tran 5n {SETTLE_STOP:.6e}",
+        ".save all",
+    ])
+    runner.run("settle", "Bias, mux and tank leaving power-down at code 8, tank held still", body,
                ["run", "set filetype=binary", "write settle.raw"])
     return read_raw(runner.folder / "settle.raw")
 
@@ -105,13 +167,24 @@ def tank_run(runner, name, state):
     """The awake macro from a saved state, with the tank kicked; the tank's frequency late in the run."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     state = dict(state)
-    state["tank_p"], state["tank_n"] = state["tank_p"] + 0.05, state["tank_n"] - 0.05
+    state["tank_p"], state["tank_n"] = vdd + 0.05, vdd - 0.05
     # The dividers start from a set state, as in the macro bench.
     for high, low in (("xlo.ip", "xlo.in"), ("xlo.qp", "xlo.qn"), ("xlo.half_p", "xlo.half_n")):
         state[high], state[low] = vdd, vdd - 0.75
     conditions = [f"+ v({node})={value:.6g}" for node, value in sorted(state.items())]
-    body = macro_bench.macro_lines("iref vdd ibias 50u", "ven en_source 0 {vdd}") + "\n\n" + "\n".join(
-        [".ic", *conditions, f".tran 2p {TANK_STOP:.6e} 0 4p", ".save v(tank_p) v(tank_n)"])
+    body = "\n".join([
+        *analog_inputs(),
+        "ven en 0 {vdd}",
+        "xlo vdd 0 en ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3",
+        "+ i_p i_n q_p q_n clk_div lo_analog",
+        ".include " + str(ROOT / "cells" / "lo_analog.spice"),
+        ".include " + str(ROOT / "cells" / "cml_divider.spice"),
+        "",
+        "* LOADS, as in the macro bench",
+        "cload_i_p i_p 0 100f", "cload_i_n i_n 0 100f", "cload_q_p q_p 0 100f", "cload_q_n q_n 0 100f",
+        "ccounter clk_div 0 2f",
+        "",
+        ".ic", *conditions, f".tran 2p {TANK_STOP:.6e} 0 4p", ".save v(tank_p) v(tank_n)"])
     runner.run(name, f"Whole LO macro from the {name} state, tank kicked", body,
                ["run", "let differential = v(tank_p) - v(tank_n)", "linearize differential",
                 f"wrdata {name}_tank.txt differential"])

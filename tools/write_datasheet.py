@@ -211,6 +211,47 @@ def macro_table(run):
     return "\n".join(lines)
 
 
+def power_down_table(run):
+    """Analog power-down current at every corner and at ff, 1.98 V, 105 C, and the logic's share from the flow."""
+    lines = ["| Corner | Analog, ibias present (uA) | Analog, ibias stopped (uA) | Added by a present ibias (uA) |",
+             "|---|---|---|---|"]
+    places = [(corner, corner) for corner in CORNERS] + [("ff, 1.98 V, 105 C", "ff_cold_temp_105.0_vdd_1.98")]
+    for label, folder in places:
+        figures = figure_lines(run / "spec" / "power_down" / folder / "command.log")
+        if any(name not in figures for name in ("supply_present_ua", "supply_stopped_ua", "ibias_added_ua")):
+            sys.exit(f"{run}: power-down figures missing at {label}")
+        lines.append(f"| {label} | {figures['supply_present_ua']:.4f} | {figures['supply_stopped_ua']:.4f} "
+                     f"| {figures['ibias_added_ua']:.4f} |")
+    logs = sorted((run / "spec" / "flow").glob("*/command.log"))
+    if len(logs) != 1:
+        sys.exit(f"{run}: expected one flow log, found {len(logs)}")
+    flow = figure_lines(logs[0])
+    lines += ["", "| Liberty corner | Logic leakage (uA) | Clock gate on clk_ref (uA) | Logic total (uA) |",
+              "|---|---|---|---|"]
+    for label, corner in (("tt, 1.80 V, 25 C", "typical"), ("ff, 1.95 V, 100 C", "fast_hot")):
+        names = [f"powerdown_logic_{corner}_{part}" for part in ("leakage_ua", "clock_gate_ua", "ua")]
+        if any(name not in flow for name in names):
+            sys.exit(f"{run}: logic power-down figures missing at {corner}")
+        lines.append(f"| {label} | " + " | ".join(f"{flow[name]:.4f}" for name in names) + " |")
+    return "\n".join(lines)
+
+
+def wake_up_table(run, crossings):
+    names = ("f_first_window_ghz", "f_settled_ghz", "first_window_count_error", "powered_down_rail_distance_v",
+             "wake_up_searches_again")
+    lines = ["| Corner | Tank at the first window (GHz) | Tank settled (GHz) | Count error | Farthest net from a rail "
+             "in power-down (V) | Counts again after wake-up |", "|---|---|---|---|---|---|"]
+    for label, path in (("ss_cold", run / "spec" / "wake_up" / "ss_cold" / "command.log"),
+                        ("sf, 1.62 V, 105 C", crossings / "spec" / "wake_up" / "sf_1v62_hot" / "command.log")):
+        figures = figure_lines(path)
+        if any(name not in figures for name in names):
+            sys.exit(f"{path}: wake-up figures missing")
+        lines.append(f"| {label} | {figures['f_first_window_ghz']:.6f} | {figures['f_settled_ghz']:.6f} "
+                     f"| {figures['first_window_count_error']:.4f} | {figures['powered_down_rail_distance_v']:.4f} "
+                     f"| {'yes' if figures['wake_up_searches_again'] == 1 else 'no'} |")
+    return "\n".join(lines)
+
+
 def stress_table(run):
     names = ("core_peak_v", "buffer_peak_v", "unit_peak_v", "varactor_peak_v", "divider_peak_v", "varactor_body_v")
     lines = ["| Corner | Core | Bit buffers | Array units | Varactor and follower | Divider input "
@@ -366,6 +407,8 @@ def main():
         "MODEL": model_table(run / "lo"),
         "CALIBRATION": calibration_table(run / "lo"),
         "POWER": power_table(),
+        "POWER_DOWN": power_down_table(run / "lo"),
+        "WAKE_UP": wake_up_table(run / "lo", run / "crossings"),
         "STRESS": stress_table(run / "lo"),
         "CROSSINGS": crossing_table(run / "crossings"),
         "MISMATCH": mismatch(ROOT / "runs" / "iq_mismatch_300.md", ROOT / "doc" / "plots" / "iq_mismatch_300.png"),

@@ -40,6 +40,7 @@ schematic with estimated wire loads.
 | vref_cal | in | 0.9 V from at most 10 kohm | bias of the varactor gates at all times, through an internal low-pass; held on the tuning node while hold is asserted |
 | i_p, i_n, q_p, q_n | out | CML, 100 fF load each | LO to the mixers |
 | clk_ref | in | 32 MHz CMOS | reference of the band search |
+| en | in | CMOS | power-down when low, a search starts when it rises |
 | rst_n | in | CMOS | reset, active low, a search starts on release |
 | cal_start | in | CMOS | a search starts on every rising edge |
 | target[10:0] | in | CMOS | target in half counts, round(f_I / 2 MHz) |
@@ -163,6 +164,32 @@ Power by block at tt, code 8, from one transient with a meter in each block's vd
 (`tools/block_power.py`):
 
 {{POWER}}
+
+## Power-down and wake-up
+
+en low turns every current of the macro off. Small switches pull each nMOS mirror gate to vss and the
+bias block's pMOS mirror gate to vdd, the varactor follower's load and the array's low-level divider
+open, the converter's and the divide-by-4's bleeds open, and the converter's first inverter input goes
+to vdd, so its inverters and the divide-by-4's input rest at the rails. The logic is held in reset with clk_ref stopped at its root by the library's clock-gating cell.
+vref_cal and ibias may stay on through power-down. vref_cal then keeps the varactor's filter charged,
+and a present ibias flows to vss through the bias block's input switch.
+
+The analog share below is the supply current of a transient of the whole macro with en low and
+clk_ref running, 2 us after en falls (ibias present) and 2 us after ibias stops. It is read as a
+transient and never as an operating point. The logic draws nothing from vdd in d_cosim, so its share
+comes from the routed logic's power report (`flow/power.tcl`) at the typical and fast-hot Liberty
+corners, with every flop in reset, the gate closed and only the gate's clock pin toggling.
+
+{{POWER_DOWN}}
+
+The wake-up bench takes the whole macro out of power-down at code 8 with ibias and vref_cal settled,
+saves every node's state 224 reference cycles after en rises (the earliest first window of a search)
+and 20 us after, and runs the kicked tank from each state. The count error is the difference of the
+two frequencies over a 64-cycle window of clk_div. The same bench drops en inside an override count
+window, checks the levels of the code, hold, clk_div, converter and mirror-gate nets 0.9 us later, and
+raises en again, after which the logic counts to done again.
+
+{{WAKE_UP}}
 
 ## Tank model and calibration
 

@@ -8,6 +8,7 @@
 |---|---|---|
 | clk_ref | in | 32 MHz reference |
 | rst_n | in | asynchronous reset, active low, a search starts on release |
+| en | in | power-down when low: every flop in reset and clk_ref stopped at the clock gate, a search starts when it rises |
 | cal_start | in | a search starts on each rising edge |
 | target[10:0] | in | target in half counts, round(f_I / 2 MHz), latched when a search starts |
 | override_en | in | code_override drives the array and windows repeat, no search |
@@ -48,6 +49,10 @@ The end code is kept in both cases.
 The testbench measures the first window 99.5 cycles after rst_n rises, 292 cycles from a cal_start edge to cal_done for four windows and 363 for five. The last row adds a fifth window to the measured 381 cycles of a four-window search from reset.
 
 Every cal_start edge restarts the search with a new target, also during the reset wait and in the middle of a window. A cal_start that is high through reset gives no edge.
+
+## Power-down
+
+en low closes the clock gate (the library's latch-based `sky130_fd_sc_hd__dlclkp_1`, in `rtl/clock_gate.sv`) at the root of clk_ref and holds every flop in reset through the same asynchronous reset as rst_n. The code resets to 15, every unit in, so that the array's plate-bias dividers carry no current in power-down. The gate's latch takes en while clk_ref is low, so the gated clock never gets a short pulse. When en rises, the logic leaves reset through the two synchroniser flops and searches again after the 224-cycle wait, so a search cut short by en is never resumed. The testbench drops en in the middle of a search, checks the reset outputs, counts no gated clock edge over 100 cycles and sees the next search finish.
 
 ## Clock crossings
 
