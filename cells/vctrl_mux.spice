@@ -7,12 +7,13 @@ xinvert_p hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 
 * LOOP SWITCH
 * The nfet sits in its own p-well (deep n-well), the pfet in its own n-well, and both bodies follow
-* vtune while the loop runs, so neither device carries body effect. A rail-gated switch with bodies
-* at the rails is subthreshold at 0.9 V at ss_cold and 1.62 V, so 0.6 kohm there needs the tied
-* bodies, not width.
-* 0.6 kohm at most over 0.4 to 1.4 V at ss_cold and 1.62 V
-xloop_n vctrl hold_n vtune well_n sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xloop_p vctrl hold vtune well_p sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* vtune while the loop runs, so neither device carries body effect. With its bodies at the rails
+* the switch is subthreshold at 0.9 V at ss_cold and 1.62 V, whatever its width.
+* 0.54 kohm at most over 0.4 to 1.4 V at ss_cold and 1.62 V, near 0.94 V where both devices are
+* close to threshold (0.72 kohm at 60 and 120 um). The pfet's 160 um lies in the kit's top width bin,
+* which reaches 1.01 mm.
+xloop_n vctrl hold_n vtune well_n sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xloop_p vctrl hold vtune well_p sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * BODY SWITCHES
 * While hold is asserted the bodies go to the rails. Left on vtune, the p-well forward-biased against
@@ -30,8 +31,5 @@ xclamp_p well_p hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * at 0.9 V at ss_cold, within the 8 reference cycles that the hold is given to settle.
 xcal_n vref_cal hold vtune vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 xcal_p vref_cal hold_n vtune vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-
-* WIRES
-xw_hold_n hold_n vss wire len=40
 
 .ends vctrl_mux
