@@ -4,6 +4,9 @@
 * folded layout, because the kit mis-scales nf fingers.
 
 * BIAS
+* The drawn tail is 30 fingers of the diode's own size and carries 1.44 mA at
+* tt. The single 60 um device below falls in another bin of the kit and carries
+* 1.64 mA, so the current and swing are read on the extraction.
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 50 uA, 25 uA/um
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5
@@ -20,11 +23,5 @@ xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 * move 2.3 times over the corners.
 xload_p vdd outp vss sky130_fd_pr__res_high_po w=3 l=2   ; about 350 ohm, 0.5 V swing, 40 ps into 100 fF
 xload_n vdd outn vss sky130_fd_pr__res_high_po w=3 l=2   ; matched to load_p
-
-* WIRES
-xw_tail tail vss wire len=10
-xw_ib ib vss wire len=20
-xw_outp outp vss wire len=20
-xw_outn outn vss wire len=20
 
 .ends lo_buffer
