@@ -5,8 +5,10 @@ CORNER ?= tt
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIG := signoff/lo.toml
 CROSSINGS := signoff/crossings.toml
+# Every configuration but the macro's is one drawn block's (or a block and its dummy).
+BLOCK_CONFIGS := $(filter-out $(CONFIG) $(CROSSINGS) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build venv gmid model gds netlists layout layout-plots test signoff bench-% record-gate-dc record-power-up record-crossings \
+.PHONY: all build venv gmid model gds netlists layout layout-plots test signoff block-configs bench-% record-gate-dc record-power-up record-crossings \
 	record-settling record-sensitivity record-mismatch datasheet clean
 
 all: build
@@ -65,9 +67,12 @@ test: build
 
 # SIGN-OFF
 signoff: build
-	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 	signoff run $(CROSSINGS)
+
+block-configs:
+	@echo $(BLOCK_CONFIGS)
 
 bench-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
