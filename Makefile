@@ -44,6 +44,10 @@ gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 build/gds/%.gds: layout/%.py layout/draw.py | venv
 	$(PYTHON) layout/draw.py --out build/gds $*
 
+# The second divider and its dummy draw their rows with the first divider's code.
+build/gds/cml_divider.gds: layout/quad_divider.py
+build/gds/cml_divider_dummy.gds: layout/cml_divider.py layout/quad_divider.py
+
 # Benches simulate Magic's capacitance-only extraction with its parallel fingers
 # reduced to one instance a group, which runs the loaded tank about twice as fast.
 netlists: $(foreach cell,$(DRAWN),build/netlist/$(cell).spice)
@@ -51,6 +55,12 @@ netlists: $(foreach cell,$(DRAWN),build/netlist/$(cell).spice)
 build/netlist/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml tools/reduce_netlist.py | venv
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) tools/reduce_netlist.py build/extracted/$*.spice $@
+
+# The dummy signs off in its divider's configuration.
+build/netlist/cml_divider_dummy.spice: build/gds/cml_divider_dummy.gds cells/cml_divider_dummy.spice signoff/cml_divider.toml \
+		tools/reduce_netlist.py | venv
+	signoff extract signoff/cml_divider.toml cml_divider_dummy
+	$(PYTHON) tools/reduce_netlist.py build/extracted/cml_divider_dummy.spice $@
 
 layout: gds netlists
 
@@ -65,7 +75,7 @@ test: build
 
 # SIGN-OFF
 signoff: build
-	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
+	for block in $(filter-out cml_divider_dummy,$(DRAWN)); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 	signoff run $(CROSSINGS)
 

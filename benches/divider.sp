@@ -1,6 +1,7 @@
 First divider at fin, 400 mV peak-to-peak differential, loaded by its next stages
 .include $ROOT/cells/quad_divider.spice
 .include $ROOT/cells/cml_divider.spice
+.include $ROOT/cells/cml_divider_dummy.spice
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}

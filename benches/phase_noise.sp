@@ -2,6 +2,7 @@ Phase-noise estimate at 1 MHz from 2.44 GHz, from .noise at the DC point with th
 .include $ROOT/cells/lo_analog.spice
 .include $ROOT/cells/quad_divider.spice
 .include $ROOT/cells/cml_divider.spice
+.include $ROOT/cells/cml_divider_dummy.spice
 .options sparse
 
 * SUPPLY AND BIAS

@@ -2,6 +2,7 @@ I/Q phase error of the VCO core, quadrature divider and buffers at the 100 fF lo
 .include $ROOT/cells/lo_analog.spice
 .include $ROOT/cells/quad_divider.spice
 .include $ROOT/cells/cml_divider.spice
+.include $ROOT/cells/cml_divider_dummy.spice
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}

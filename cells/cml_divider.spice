@@ -1,7 +1,7 @@
 .subckt cml_divider inp inn outp outn ib vdd vss
 
 * CLOCK COUPLING
-xcouple_p clock_p inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 53 fF, 0.77 of the I swing at the gates
+xcouple_p clock_p inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 53 fF, 0.68 of the I swing at the gates when drawn (tt)
 xcouple_n clock_n inn sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; matched to couple_p
 
 * CLOCK BIAS
@@ -15,6 +15,10 @@ xbias_p ib clock_p vss sky130_fd_pr__res_high_po w=0.35 l=40   ; 40 kohm, corner
 xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=40   ; matched to bias_p
 
 * MASTER AND SLAVE
+* The drawing splits each 6.5 um clocked device into two 3.25 um fingers, so that
+* each latch's clocked pair has one centroid. Those fingers fall in the kit's 3 to
+* 5 um bin and carry less than one 6.5 um finger at the replica's gate voltage (11
+* percent at tt, 13 at ss_hot, 26 at ff_cold), which the extraction carries.
 * Loads 1.5 um by 6 um (1561 ohm at tt, 1312 at ff_cold, 1400 at ff 1.62 V
 * 105 C res low, 1834 at ss_hot). With 1.5 by 4 (1128 ohm at tt) the latch did
 * not hold at ff, 1.62 V, 105 C, res low once the first divider was extracted:
@@ -27,40 +31,4 @@ xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=40   ; matched to bias
 xmaster slave_n slave_p clock_p clock_n outp outn vdd vss cml_latch scale=0.5 load_width=1.5 load_length=6
 xslave outp outn clock_n clock_p slave_p slave_n vdd vss cml_latch scale=0.5 load_width=1.5 load_length=6
 
-* WIRES
-xw_clock_p clock_p vss wire len=20
-xw_clock_n clock_n vss wire len=20
-xw_slave_p slave_p vss wire len=20
-xw_slave_n slave_n vss wire len=20
-xw_outp outp vss wire len=30
-xw_outn outn vss wire len=30
-xw_ib ib vss wire len=20
-
 .ends cml_divider
-
-* The clocked gates of the real divider are mimicked by inverted MOS capacitors,
-* so Q sees the input load of I without the divider's current.
-.subckt cml_divider_dummy inp inn ib vdd vss
-
-* CLOCK COUPLING
-xcouple_p clock_p inp sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; same as the divider
-xcouple_n clock_n inn sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; same as the divider
-
-* CLOCK BIAS
-xreplica ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-+ ad=0.38 as=0.38 pd=3.18 ps=3.18   ; same as the divider
-xbias_p ib clock_p vss sky130_fd_pr__res_high_po w=0.35 l=40   ; same as the divider
-xbias_n ib clock_n vss sky130_fd_pr__res_high_po w=0.35 l=40   ; same as the divider
-
-* GATE LOADS
-xgate_p vss clock_p vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15
-+ ad=1.885 as=2.83 pd=14.16 ps=21.24   ; both clocked gates on clock_p
-xgate_n vss clock_n vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15
-+ ad=1.885 as=2.83 pd=14.16 ps=21.24   ; both clocked gates on clock_n
-
-* WIRES
-xw_clock_p clock_p vss wire len=20
-xw_clock_n clock_n vss wire len=20
-xw_ib ib vss wire len=20
-
-.ends cml_divider_dummy

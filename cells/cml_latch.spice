@@ -2,8 +2,7 @@
 * ss_cold and 1.62 V the sense pair leaves no room for a tail device.
 * scale sizes every device, and a scaled copy sets its own loads with
 * load_width and load_length. The defaults are the first divider's. Wire loads
-* belong to the enclosing divider: the first is drawn and extracted, and the
-* second carries estimated loads on its own nets.
+* belong to the enclosing divider, and both dividers are drawn and extracted.
 *
 * Speed of the first divider (scale 1, in quad_divider with its real loads):
 * the drawn sense and latch pairs share each output drain between two fingers,

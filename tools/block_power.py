@@ -12,7 +12,7 @@ import ngspice_run  # noqa: E402
 
 ROOT = ngspice_run.ROOT
 CELLS = ("wire", "tank_inductor", "bias", "vctrl_mux", "vco_core", "varactor", "cap_array", "cml_latch",
-         "quad_divider", "lo_buffer", "cml_divider", "cml_to_cmos", "tspc_div4")
+         "quad_divider", "lo_buffer", "cml_divider", "cml_divider_dummy", "cml_to_cmos", "tspc_div4")
 CODE = 8
 STOP = 60e-9
 WINDOW = (40e-9, 60e-9)

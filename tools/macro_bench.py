@@ -29,7 +29,6 @@ LOGIC_OUTPUTS = " ".join(f"o{bit}" for bit in range(17))
 def transistor_deck():
     body = f"""\
 .include {ROOT}/cells/lo_analog.spice
-.include {ROOT}/cells/cml_divider.spice
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}
