@@ -30,7 +30,6 @@ def macro_lines(reference, enable):
     """The macro with its logic, inputs and loads; reference and enable are the lines of the ibias and en sources."""
     return f"""\
 .include {ROOT}/cells/lo_analog.spice
-.include {ROOT}/cells/cml_divider.spice
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}

@@ -178,7 +178,6 @@ def tank_run(runner, name, state):
         "xlo vdd 0 en ibias tank_p tank_n vctrl vref_cal hold code0 code1 code2 code3",
         "+ i_p i_n q_p q_n clk_div lo_analog",
         ".include " + str(ROOT / "cells" / "lo_analog.spice"),
-        ".include " + str(ROOT / "cells" / "cml_divider.spice"),
         "",
         "* LOADS, as in the macro bench",
         "cload_i_p i_p 0 100f", "cload_i_n i_n 0 100f", "cload_q_p q_p 0 100f", "cload_q_n q_n 0 100f",
@@ -244,7 +243,7 @@ def main():
 
     print(f"f_first_window_ghz = {first / 1e9:.6f}")
     print(f"f_settled_ghz = {settled / 1e9:.6f}")
-    print(f"first_window_count_error = {count_error:.4f}")
+    print(f"first_window_count_error = {count_error:.5f}")
     print(f"powered_down_rail_distance_v = {distance:.4f}")
     print(f"done_in_power_down = {done_before / vdd:.3f}")
     print(f"wake_up_searches_again = {1 if done_before < 0.1 * vdd and done_after > 0.9 * vdd else 0}")
