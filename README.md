@@ -125,9 +125,10 @@ The project needs the `signoff` command that is installed on the machine (`signo
 every bench of `signoff/lo.toml` at the corners of the locked limits (`signoff/lo.limits.toml`,
 tt, ss_hot, ss_cold and ff_cold), with a 30-sample fixed-seed mismatch run of the quadrature bench,
 and holds each figure to its limit. `signoff/crossings.toml` runs the short benches at the
-crossings of the specification's ranges that no CI corner reproduces. `signoff/vco_core.toml`, `signoff/cap_array.toml`, `signoff/quad_divider.toml`,
-`signoff/varactor.toml` and `signoff/lo_buffer.toml` check each drawn block on its own (drc, lvs,
-extraction and one row), and `.ci/run` runs all seven, the blocks first. Only a last line of SIGNOFF PASS is signed off. While rows stand
+crossings of the specification's ranges that no CI corner reproduces. Each drawn block has a
+configuration of its own (`signoff/BLOCK.toml`, the second divider's holding its dummy too) that checks
+it alone: drc, lvs, extraction and one row. `.ci/run` runs every block configuration first
+(`make block-configs` lists them), then lo.toml and crossings.toml. Only a last line of SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending`, the run ends with SIGNOFF OPEN.
 
 ## Set-up and use
@@ -139,7 +140,7 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the whole sign-off, `signoff run signoff/lo.toml` |
+| `make signoff` | the whole sign-off: every block configuration, `signoff/lo.toml` and `signoff/crossings.toml` |
 | `make test` | the measurement tests (pytest) |
 | `make bench-NAME CORNER=ss_hot` | one bench at one corner |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, in `build/gmid/` |
@@ -149,13 +150,14 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `make record-sensitivity` | the VCO's sensitivity to vctrl, vref_cal, ibias and vdd, every corner, in `runs/` |
 | `make record-crossings` | each block's shortest bench at every crossing of `sweeps/crossings.toml`, in `runs/` |
 | `make layout` | the drawn blocks' GDS and the reduced netlists that the benches simulate |
+| `make layout-plots` | a picture of each drawn block in `doc/plots/` (needs KLayout's Python module, `$PYTHON_EXE`) |
 | `make record-mismatch` | 300 mismatch samples of the quadrature bench, in `runs/` |
 | `make model` | compiles the Verilog-A tank model with OpenVAF into `build/model/` |
-| `make flow` | band_search through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack and violation figures |
+| `make flow` | band_search through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack, violation and power-down current figures |
 | `make datasheet RUN=build/signoff` | writes `doc/datasheet.md` from a sign-off run (in a clean clone after `.ci/run`), the records and its own tuning and power runs (installs matplotlib) |
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, then
-`signoff run signoff/lo.toml` whole, and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, then every
+configuration under `signoff/` whole, and prints `signoff/pending`.
 
 ## Repository
 
