@@ -258,6 +258,10 @@ Magic's capacitance-only extraction with the parallel fingers of each device red
 | varactor | halves mirrored about the centre line, pfet_01v8_lvt pair with its n-well on vdd, follower in a deep n-well | ![varactor](plots/layout_varactor.png) |
 | cap_array | 15 units in a row between two dummies, bits in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 | ![cap_array](plots/layout_cap_array.png) |
 | quad_divider | every pair of both latches as A B B A units | ![quad_divider](plots/layout_quad_divider.png) |
+| vctrl_mux | loop and calibration switches side by side, the loop nfet in its own p-well | ![vctrl_mux](plots/layout_vctrl_mux.png) |
+| lo_buffer | pair in common centroid, 30 tail fingers with the diode in the middle of the centre row, loads mirrored about the axis | ![lo_buffer](plots/layout_lo_buffer.png) |
+| cml_divider | both latches' clocked devices in one common-centroid row, sense and latch pairs as A B B A units | ![cml_divider](plots/layout_cml_divider.png) |
+| cml_divider_dummy | the divider's clocked row, replica, bias and coupling in the same places, drains on vss | ![cml_divider_dummy](plots/layout_cml_divider_dummy.png) |
 
 Each block has a configuration of its own (`signoff/BLOCK.toml`) that runs drc, lvs, extraction and
 one row on that block alone.
