@@ -55,13 +55,4 @@ xoff_mirror mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xoff_stage stage en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbleed_switch bleed en floor vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRES
-xw_gate_p gate_p vss wire len=10
-xw_gate_n gate_n vss wire len=10
-xw_stage stage vss wire len=10
-xw_middle middle vss wire len=10
-xw_out out vss wire len=30
-xw_ib ib vss wire len=20
-xw_tail tail vss wire len=10
-
 .ends cml_to_cmos

@@ -125,9 +125,9 @@ The project needs the `signoff` command that is installed on the machine (`signo
 every bench of `signoff/lo.toml` at the corners of the locked limits (`signoff/lo.limits.toml`,
 tt, ss_hot, ss_cold and ff_cold), with a 30-sample fixed-seed mismatch run of the quadrature bench,
 and holds each figure to its limit. `signoff/crossings.toml` runs the short benches at the
-crossings of the specification's ranges that no CI corner reproduces. `signoff/vco_core.toml`, `signoff/cap_array.toml`, `signoff/quad_divider.toml` and
-`signoff/varactor.toml` check each drawn block on its own (drc, lvs, extraction and one row), and
-`.ci/run` runs all six, the blocks first. Only a last line of SIGNOFF PASS is signed off. While rows stand
+crossings of the specification's ranges that no CI corner reproduces. `signoff/vco_core.toml`, `signoff/cap_array.toml`, `signoff/quad_divider.toml`,
+`signoff/varactor.toml` and `signoff/cml_to_cmos.toml` check each drawn block on its own (drc, lvs,
+extraction and one row), and `.ci/run` runs all seven, the blocks first. Only a last line of SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending`, the run ends with SIGNOFF OPEN.
 
 ## Set-up and use
@@ -166,7 +166,7 @@ from `requirements.txt`, the gm/ID tables and the d_cosim library.
 | `rtl/` | band_search and its d_cosim wrapper |
 | `model/` | the Verilog-A tank model |
 | `flow/` | the OpenROAD flow script, configuration and constraints of band_search |
-| `layout/` | the drawing script of the tank's four blocks |
+| `layout/` | the drawing scripts of the drawn blocks |
 | `tools/` | gm/ID tables, the model header, measurements and bench post-processing |
 | `tests/` | measurement tests, logic testbenches, planted faults and test cases |
 | `doc/` | datasheet, design review, logic notes, design failures |
