@@ -262,6 +262,7 @@ Magic's capacitance-only extraction with the parallel fingers of each device red
 | lo_buffer | pair in common centroid, 30 tail fingers with the diode in the middle of the centre row, loads mirrored about the axis | ![lo_buffer](plots/layout_lo_buffer.png) |
 | cml_divider | both latches' clocked devices in one common-centroid row, sense and latch pairs as A B B A units | ![cml_divider](plots/layout_cml_divider.png) |
 | cml_divider_dummy | the divider's clocked row, replica, bias and coupling in the same places, drains on vss | ![cml_divider_dummy](plots/layout_cml_divider_dummy.png) |
+| cml_to_cmos | input pair A B B A under the pfet mirror B A A B with the diode inside, six tail fingers about two diode fingers, on one met2 channel | ![cml_to_cmos](plots/layout_cml_to_cmos.png) |
 
 Each block has a configuration of its own (`signoff/BLOCK.toml`) that runs drc, lvs, extraction and
 one row on that block alone.
