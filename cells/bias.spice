@@ -33,8 +33,4 @@ xoff_div2 ib_div2 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xoff_dummy ib_dummy en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_c2c ib_c2c en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRES
-xw_ibias ibias vss wire len=40
-xw_source_gate source_gate vss wire len=200
-
 .ends bias
