@@ -43,7 +43,9 @@ ccounter clk_div vss 2f   ; counter clock pin
 .ic v(i_p)={vdd} v(i_n)={vdd-0.75} v(q_p)={vdd} v(q_n)={vdd-0.75}
 + v(div2_p)={vdd} v(div2_n)={vdd-0.75} v(xdiv2.slave_p)={vdd} v(xdiv2.slave_n)={vdd-0.75}
 
-.tran 1p 24n 0 2p
+* clk_div is read from 24 ns, after the divide-by-4's floor has settled (it rises to about 0.2 V by
+* 25 ns at ss_cold, and the first two clk_div periods read up to 16.11 before it has).
+.tran 1p 44n 0 2p
 .save v(tank_p) v(tank_n) v(i_p) v(i_n) v(q_p) v(q_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 + v(clk_div) v(half) i(vsupply)
 + v(vdd) v(vss) v(xc2c.floor) v(xdiv4.floor) v(cmos) v(xc2c.stage) v(xc2c.middle) v(xc2c.mirror) v(xc2c.tail) v(xc2c.tail_gate)
@@ -76,8 +78,8 @@ meas tran t_i_first when v(i_p)=v(i_n) rise=1 td=10n
 meas tran t_i_last when v(i_p)=v(i_n) rise=25 td=10n
 meas tran t_lo_i when v(lo_i_p)=v(lo_i_n) rise=2 td=10n
 meas tran t_lo_q when v(lo_q_p)=v(lo_q_n) rise=1 from=t_lo_i
-meas tran t_div_first when v(clk_div)=v(half) rise=1 td=10n
-meas tran t_div_last when v(clk_div)=v(half) rise=3 td=10n
+meas tran t_div_first when v(clk_div)=v(half) rise=1 td=24n
+meas tran t_div_last when v(clk_div)=v(half) rise=5 td=24n
 meas tran supply avg i(vsupply) from=10n to=24n
 meas tran i_swing pp v(i_p) from=14n to=24n
 meas tran lo_swing pp v(lo_i_p) from=14n to=24n
@@ -98,7 +100,7 @@ if t_in_first > 0 and t_in_last > 0 and t_i_first > 0 and t_i_last > 0
     echo "buffer crossing measure failed"
   end
   if t_div_first > 0 and t_div_last > 0
-    let clk_div_ratio = f_in * (t_div_last - t_div_first) / 2
+    let clk_div_ratio = f_in * (t_div_last - t_div_first) / 4
     echo "clk_div_ratio = $&clk_div_ratio"
   else
     echo "clk_div measure failed"

@@ -1,7 +1,9 @@
 """Wake-up bench: the whole macro leaving power-down, its first window against the settled tank, and en falling mid-count."""
 
+import concurrent.futures
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -233,12 +235,17 @@ def main():
     if not calibration.COSIM.is_file():
         raise BenchError(f"{calibration.COSIM} is missing (make cosim)")
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    mid_runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    started = time.time()
 
-    names, values = settle_run(runner)
-    first = tank_run(runner, "first_window", state_at(names, values, FIRST_WINDOW))
-    settled = tank_run(runner, "settled", state_at(names, values, SETTLE_STOP))
+    # The mid-count run shares nothing with the others, so it runs beside them.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        mid_count = pool.submit(mid_count_run, mid_runner)
+        names, values = settle_run(runner)
+        first = tank_run(runner, "first_window", state_at(names, values, FIRST_WINDOW))
+        settled = tank_run(runner, "settled", state_at(names, values, SETTLE_STOP))
+        distance, done_before, done_after = mid_count.result()
     count_error = (first - settled) / DIVISION * WINDOW_LENGTH
-    distance, done_before, done_after = mid_count_run(runner)
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     print(f"f_first_window_ghz = {first / 1e9:.6f}")
@@ -247,7 +254,8 @@ def main():
     print(f"powered_down_rail_distance_v = {distance:.4f}")
     print(f"done_in_power_down = {done_before / vdd:.3f}")
     print(f"wake_up_searches_again = {1 if done_before < 0.1 * vdd and done_after > 0.9 * vdd else 0}")
-    print(f"bench_cpu_s = {runner.seconds:.1f}")
+    print(f"bench_cpu_s = {runner.seconds + mid_runner.seconds:.1f}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
 
 
 if __name__ == "__main__":
