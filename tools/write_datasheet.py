@@ -215,7 +215,7 @@ def power_down_table(run):
     """Analog power-down current at every corner and at ff, 1.98 V, 105 C, and the logic's share from the flow."""
     lines = ["| Corner | Analog, ibias present (uA) | Analog, ibias stopped (uA) | Added by a present ibias (uA) |",
              "|---|---|---|---|"]
-    places = [(corner, corner) for corner in CORNERS] + [("ff, 1.98 V, 105 C", "ff_cold_temp_105.0_vdd_1.98")]
+    places = [(corner, corner) for corner in CORNERS] + [("ff, 1.98 V, 105 C", "ff_cold_temp_105_vdd_1.98")]
     for label, folder in places:
         figures = figure_lines(run / "spec" / "power_down" / folder / "command.log")
         if any(name not in figures for name in ("supply_present_ua", "supply_stopped_ua", "ibias_added_ua")):
@@ -249,6 +249,19 @@ def wake_up_table(run, crossings):
         lines.append(f"| {label} | {figures['f_first_window_ghz']:.6f} | {figures['f_settled_ghz']:.6f} "
                      f"| {figures['first_window_count_error']:.4f} | {figures['powered_down_rail_distance_v']:.4f} "
                      f"| {'yes' if figures['wake_up_searches_again'] == 1 else 'no'} |")
+    return "\n".join(lines)
+
+
+def blocks_table(root):
+    """Each drawn block's own row from its configuration's run, every corner."""
+    lines = ["| Block | Row | Figures (corner and condition) |", "|---|---|---|"]
+    configs = sorted(path for path in (ROOT / "signoff").glob("*.toml")
+                     if path.stem not in ("lo", "crossings") and not path.stem.endswith(".limits"))
+    for config in configs:
+        table = values(root / config.stem)
+        for name, found in table.items():
+            cells = "; ".join(f"{where} {number(value)}{' ' + unit if unit else ''}" for where, value, unit in found)
+            lines.append(f"| {config.stem} | {name} | {cells} |")
     return "\n".join(lines)
 
 
@@ -409,6 +422,7 @@ def main():
         "POWER": power_table(),
         "POWER_DOWN": power_down_table(run / "lo"),
         "WAKE_UP": wake_up_table(run / "lo", run / "crossings"),
+        "BLOCKS": blocks_table(run),
         "STRESS": stress_table(run / "lo"),
         "CROSSINGS": crossing_table(run / "crossings"),
         "MISMATCH": mismatch(ROOT / "runs" / "iq_mismatch_300.md", ROOT / "doc" / "plots" / "iq_mismatch_300.png"),

@@ -266,7 +266,14 @@ Magic's capacitance-only extraction with the parallel fingers of each device red
 | cml_to_cmos | input pair A B B A under the pfet mirror B A A B with the diode inside, six tail fingers about two diode fingers, on one met2 channel | ![cml_to_cmos](plots/layout_cml_to_cmos.png) |
 
 Each block has a configuration of its own (`signoff/BLOCK.toml`) that runs drc, lvs, extraction and
-one row on that block alone.
+one row on that block alone (the second divider's holds its dummy and a row for the dummy's load).
+Their figures, every one on the extracted block:
+
+{{BLOCKS}}
+
+The divide-by-4 is not drawn into the build. Drawn with its sizes unchanged it was clean in drc and
+lvs, but on its extraction it missed toggles at tt, ss_cold and ss_hot, so every bench simulates its
+schematic with estimated wire loads, and `signoff/pending` lists it.
 
 ## Band search
 
