@@ -24,24 +24,42 @@ binary-searches the code.
 
 ## Results
 
-The tank's four blocks (vco_core, varactor, cap_array and quad_divider) are drawn by `layout/draw.py`,
-and each passes its own configuration (`signoff/BLOCK.toml`: drc in the kit's KLayout deck and Magic,
-lvs in netgen, extraction and one row). Every bench of `signoff/lo.toml` and `signoff/crossings.toml`
-simulates their extracted layout: Magic's capacitance-only extraction with the parallel fingers of
-each device reduced to one instance with m and mult (`make layout`, `tools/reduce_netlist.py`), which
-signoff matches against the schematic and its own extraction. The rest of the macro is on the
-schematic with estimated wire loads (0.15 fF/um, `cells/wire.spice`). signoff's own tables call every
-figure of a models configuration "schematic"; the four tank blocks are extracted all the same.
+Every analog block of the macro but the divide-by-4 is drawn, each by its own short gdstk script under
+`layout/` (`layout/draw.py` places the kit's devices from Magic's generators): the tank's vco_core,
+varactor and cap_array, the quadrature divider, the two output buffers' lo_buffer, the second divider
+cml_divider and its dummy, cml_to_cmos, vctrl_mux and bias. Each passes its own configuration
+(`signoff/BLOCK.toml`: drc in the kit's KLayout deck and Magic, lvs in netgen, extraction and one row
+on that block alone). Every bench of `signoff/lo.toml` and `signoff/crossings.toml` simulates their
+extracted layout: Magic's capacitance-only extraction with the parallel fingers of each device reduced
+to one instance with m and mult (`make layout`, `tools/reduce_netlist.py`). The divide-by-4 missed
+toggles once drawn (failure note "Divide-by-4 stops dividing once drawn"), so it stays on its schematic
+with estimated wire loads (0.15 fF/um, `cells/wire.spice`) and stands in `signoff/pending`. The wires between
+the blocks at the macro's top level keep their estimated loads, because the top level is not drawn.
 
-The figures below were printed by `.ci/run` on a clean clone of commit 62e423f with an empty HOME and
-CI=true, and are read from `build/signoff/lo/spec/values.csv` of that run. All six configurations ended
-SIGNOFF PASS: the four blocks, `signoff/lo.toml` with 48 of 48 rows met and its three faults caught,
-and `signoff/crossings.toml` with its five rows met. The whole run took 17 minutes 29 seconds on
-8 cores (105 CPU minutes): the spec check of lo.toml 830 s, its three faults 99 s, the crossings 39 s.
-Earlier clean-clone runs of commits cc44d24 and f2939df printed the same figures.
+en powers the macro down. Small switches pull every mirror gate to its rail, the varactor follower's
+load and the array's low-level divider open, the converter's and the divide-by-4's bleeds open, and
+the logic is held in reset with clk_ref stopped by the library's clock-gating cell at its root. The
+analog share of the power-down current comes from a transient of the whole macro with en low and
+clk_ref running, the logic's share from the routed flow's power report (`flow/power.tcl`), because
+d_cosim draws nothing from vdd. At typical they add up to 0.49 uA (0.030 analog, 0.459 logic) against the 1 uA limit, and at
+ff, 1.98 V, 105 C to 7.04 uA (3.185 analog, 3.851 logic) against 10 uA (the logic read at the kit's ff, 1.95 V, 100 C library).
+A present ibias adds at most 0.024 uA to the supply; its own 50 uA flows to vss through the bias
+block's input switch. The wake-up bench finds the tank in its state at the earliest first window
+within 0.00014 counts of its settled state at ss_cold and at sf, 1.62 V, 105 C, and after en falls
+inside a count window every gate-driving net lies within 0.026 V of a rail and the logic counts
+again on the next wake-up.
 
-The Source column says what each figure was simulated on. Extracted means the four drawn tank blocks
-(vco_core, varactor, cap_array, quad_divider) as extracted, with the rest of the macro on its schematic;
+The figures below were printed by `.ci/run` on a clean clone of commit 8b43350 with an empty HOME and
+CI=true, and are read from `build/signoff/*/spec/values.csv` of that run. All eleven configurations
+ended SIGNOFF PASS: the nine block configurations, `signoff/lo.toml` with 56 of 56 rows met and its
+three faults caught, and `signoff/crossings.toml` with 8 of 8 rows met; `signoff/pending` lists the
+undrawn divide-by-4 and two earlier items. The whole run took 59 minutes on 8 cores (257 CPU minutes):
+the spec check of lo.toml 2028 s, its three faults 189 s, the crossings 1112 s. That is above the aim of
+30 minutes on 8 cores and about 200 CPU minutes on 2; the macro bench on the larger extraction (405 to
+578 CPU s a corner) and the wake-up bench (812 CPU s a corner) are the long poles.
+
+The Source column says what each figure was simulated on. Extracted means the drawn blocks as
+extracted, with the divide-by-4 and the top-level wires on their schematic;
 model means the Verilog-A tank model (`model/tank.va`, `doc/model.md`), whose parameters the bench
 measures on the extracted blocks at that corner; RTL means the band-search logic in its testbench; flow
 means the routed band-search logic. signoff's own tables call every figure "schematic" (a 'tool:' row
@@ -50,55 +68,69 @@ equation, not a periodic noise analysis.
 
 | Row | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| band_2g400, margin at 2.400 GHz (MHz) | extracted | at least 0 | 50.58 | 70.17 | 57.10 | 47.49 |
-| band_2g4835, margin at 2.4835 GHz (MHz) | extracted | at least 0 | 62.25 | 71.74 | 64.99 | 53.56 |
-| tuning_monotonic, least fall over 0.4 to 1.4 V (MHz/V) | extracted | above 0 | 2.85 | 16.6 | 0.1 | 0.1 |
-| tuning_monotonic_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (MHz/V) | extracted | above 0 | | | | 31.05, 15.65 |
-| startup_margin, code 15, 1.4 V | extracted | at least 2 | | 2.263 | | |
-| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | extracted | 1.999 to 2.001 | 2 | 2 | 2 | 2 |
-| divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | extracted | 1.999 to 2.001 | | | | 2 |
-| counter_clock_ratio, 4.6 to 5.1 GHz | extracted | 15.9 to 16.1 | 15.983 to 15.987 | 15.978 to 15.985 | 15.986 to 15.994 | 15.995 to 15.997 |
-| counter_clock_ratio_fast_hot | extracted | 15.9 to 16.1 | | | | 15.992 to 15.998 |
-| iq_error (deg) | extracted | within 3 | -0.397 | -0.824 | -0.397 | -0.151 |
-| iq_error_mismatch, mean and 3 sigma, 30 samples (deg) | extracted | within 5 | -2.50 to 1.53 | | | |
-| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | extracted | at most -94 | -109.4 | -105.4 | -109.7 | -112.2 |
-| supply_power after the count window (mW) | extracted | at most 40 | 24.25 | | | |
-| macro_typical, macro_corners, whole macro I/Q error (deg) | extracted | within 3 | -0.357 | -0.681 | -0.336 | -0.138 |
-| count_agreement, transistors minus model (counts) | extracted and model | within 1 | 1 | 0 | 1 | 0 |
-| count_agreement_fraction, clk_div periods in the window (counts) | extracted and model | within 0.25 | 0.035 | -0.043 | 0.069 | 0.068 |
-| varactor_reach, code kept for 2.400 GHz (MHz) | extracted | at least 0 | 108.14 | 96.21 | 142.64 | 91.21 |
-| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | extracted | at least 0 | | | | 13.28 |
-| device_stress, peak device voltage of the tank (V) | extracted | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 |
-| device_stress_fast_hot and _slow_high_supply (V) | extracted | at most 1.98 | | | 1.98 | 1.62, 1.98 |
-| counter_chain_stress, converter and divide-by-4 (V) | extracted | at most 1.98 | 1.730 | 1.550 | 1.695 | 1.905 |
-| counter_chain_stress at 105 C and at ss 1.98 V (V) | extracted | at most 1.98 | | | 1.914 | 1.874 |
+| band_2g400, margin at 2.400 GHz (MHz) | extracted | at least 0 | 50.57 | 70.17 | 57.10 | 47.48 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | extracted | at least 0 | 62.24 | 71.73 | 64.98 | 53.55 |
+| tuning_monotonic, least fall over 0.4 to 1.4 V (MHz/V) | extracted | above 0 | 2.85 | 16.55 | 0.15 | 0.10 |
+| tuning_monotonic_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (MHz/V) | extracted | above 0 |  |  |  | 30.95, 15.65 |
+| startup_margin, code 15, 1.4 V | extracted | at least 2 |  | 2.263 |  |  |
+| divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | extracted | 1.999 to 2.001 | 2.000 | 2.000 | 2.000 | 2.000 |
+| divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | extracted | 1.999 to 2.001 |  |  |  | 2.000 |
+| counter_clock_ratio, 4.6 to 5.1 GHz | extracted | 15.9 to 16.1 | 15.999 | 15.997 to 15.998 | 15.999 | 16.000 |
+| counter_clock_ratio_fast_hot | extracted | 15.9 to 16.1 |  |  |  | 16.000 |
+| iq_error (deg) | extracted | within 3 | -0.446 | -0.897 | -0.462 | -0.133 |
+| phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | extracted | at most -94 | -109.5 | -105.5 | -109.8 | -112.2 |
+| supply_power after the count window (mW) | extracted | at most 40 | 23.39 |  |  |  |
+| macro_corners, whole macro I/Q error (deg) | extracted | within 3 | -0.399 | -0.751 | -0.393 | -0.127 |
+| count_agreement, transistors minus model (counts) | extracted and model | within 1 | -1 | 0 | 0 | 0 |
+| count_agreement_fraction, clk_div periods in the window (counts) | extracted and model | within 0.25 | 0.036 | -0.045 | 0.069 | 0.068 |
+| varactor_reach, code kept for 2.400 GHz (MHz) | extracted | at least 0 | 108.17 | 96.31 | 142.63 | 91.20 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | extracted | at least 0 |  |  |  | 13.42 |
+| device_stress, peak device voltage of the tank (V) | extracted | at most 1.98 | 1.800 | 1.620 | 1.620 | 1.980 |
+| device_stress_fast_hot and _slow_high_supply (V) | extracted | at most 1.98 |  |  | 1.980 | 1.620, 1.980 |
+| counter_chain_stress, converter and divide-by-4 (V) | extracted | at most 1.98 | 1.706 | 1.549 | 1.721 | 1.879 |
+| counter_chain_stress at 105 C and at ss 1.98 V (V) | extracted | at most 1.98 |  |  | 1.877 | 1.813 |
 | varactor_oxide, gate to n-well (V) | extracted | at most 1.98 | 1.566 | 1.384 | 1.512 | 1.697 |
-| varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | extracted | at most 1.98 | | | 1.874, 1.746 | 1.697, 1.582 |
-| tuning_port_settling, 0.9 and 1.3 V (ns) | extracted | at most 75 | 16.2, 54.4 | 25.4, 60.3 | 19.1, 52.3 | 11.1, 44.2 |
-| hold_settled, vtune against vref_cal at the first window (mV) | extracted | at most 10 | | 0.19 | 2.48 | |
-| model_agreement, code 8, 0.9 V (%) | model and extracted | within 1 | -0.063 | 0.047 | -0.043 | -0.067 |
-| model_agreement at code 0, code 15, 0.4, 1.1 and 1.4 V, worst (%) | model and extracted | within 0.25 | -0.086 | -0.148 | -0.134 | -0.131 |
+| varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | extracted | at most 1.98 |  |  | 1.873, 1.745 | 1.697, 1.582 |
+| tuning_port_settling, 0.9 and 1.3 V (ns) | extracted | at most 75 | 16.2, 54.4 | 25.4, 60.3 | 17.2, 52.3 | 11.1, 44.2 |
+| hold_settled, vtune against vref_cal at the first window (mV) | extracted | at most 10 |  | 0.17 | 3.08 |  |
+| model_agreement, code 8, 0.9 V (%) | model and extracted | within 1 | -0.063 | 0.046 | -0.043 | -0.067 |
+| model_agreement at code 0, code 15, 0.4, 1.1 and 1.4 V, worst (%) | model and extracted | within 0.25 | -0.087 | -0.149 | -0.134 | -0.131 |
 | array_span, model's code 0 minus code 15 at 0.9 V (MHz) | model | at least 655 | 756.8 | 813.9 | 829.1 | 703.9 |
 | calibration_time, 2.402 and 2.480 GHz (us) | model | at most 20 | 15.87 | 15.87 | 15.87 | 15.87 |
-| calibration_band, 2.402 and 2.480 GHz (MHz) | model | at least 0 | 22.04, 50.33 | 71.78, 62.23 | 21.58, 34.29 | 23.51, 33.40 |
-| calibration_circuit_hold_voltage, kept code at 0.9 V above the target, 2.402 and 2.480 GHz (MHz) | extracted | at least 12 | 18.33, 70.32 | 71.33, 35.74 | 39.38, 64.05 | 44.75, 63.37 |
-| the same on the model (MHz) | model | | 16.69, 68.55 | 68.85, 33.22 | 35.58, 59.20 | 42.69, 61.60 |
-| calibration_circuit_reach, kept code at 1.4 V below the target (MHz) | extracted | at least 10 | 195.58, 166.45 | 144.34, 192.18 | 221.64, 220.68 | 148.91, 149.19 |
+| calibration_band, 2.402 and 2.480 GHz (MHz) | model | at least 0 | 22.03, 50.31 | 71.78, 62.21 | 21.57, 34.28 | 23.50, 33.40 |
+| calibration_circuit_hold_voltage, kept code at 0.9 V above the target, 2.402 and 2.480 GHz (MHz) | extracted | at least 12 | 18.36, 70.36 | 71.45, 35.87 | 39.37, 64.05 | 44.75, 63.36 |
+| calibration_circuit_reach, kept code at 1.4 V below the target (MHz) | extracted | at least 10 | 195.58, 166.45 | 144.33, 192.17 | 221.64, 220.67 | 148.91, 149.19 |
 | calibration_drift_room, every channel, worst rounding (MHz) | model | at least 10 | 43.3 | 97.4 | 21.7 | 17.4 |
 | calibration_restart_bias, calibration_restart_search | model | 1 | 1 | 1 | 1 | 1 |
-| logic_bench, logic_reset | RTL | 0 | 0 | | | |
-| logic_setup_slack, logic_hold_slack, slow and fast Liberty (ns) | flow | at least 0 | 0.248, 0.119 | | | |
-| logic_route_violations | flow | 0 | 0 | | | |
+| powerdown_analog_typical and _corners, en low, ibias present or stopped (uA) | extracted | at most 0.4 at tt, 5 | 0.0304 | 0.0770 | 0.0221 | 0.0197 |
+| powerdown_analog_fast_hot, ff_cold at 1.98 V, 105 C (uA) | extracted | at most 5 |  |  |  | 3.185 |
+| powerdown_logic_typical and _fast_hot, tt 1.80 V 25 C and ff 1.95 V 100 C Liberty (uA) | flow | at most 0.6, 5 | 0.459, 3.851 |  |  |  |
+| wake_up_first_window, count error at the first window (counts) | extracted | within 0.1 |  |  | -0.00014 |  |
+| wake_up_rails, farthest gate-driving net from a rail in power-down (V) | extracted | at most 0.1 |  |  | 0.0198 |  |
+| wake_up_counts_again | extracted | 1 |  |  | 1 |  |
+| logic_bench, logic_reset | RTL | 0 | 0 |  |  |  |
+| logic_setup_slack, logic_hold_slack, slow and fast Liberty (ns) | flow | at least 0 | 0.246, 0.112 |  |  |  |
+| logic_route_violations | flow | 0 | 0 |  |  |  |
 
-The macro bench counted 38, 36, 37 and 39 clk_div cycles over four reference cycles at code 8 (tt,
-ss_hot, ss_cold, ff_cold), and the tank model with the same logic settings 37, 36, 36 and 39. The
-fractional counts lie within 0.07 of each other. The whole bench took 218 to 304 CPU seconds a corner,
-of which the model's characterisation and counting run take about 40 to 80 s beside the transistor run.
-The calibration bench keeps, on the model, a code that the extracted tank places 18.3 to 71.3 MHz above
-the target at 0.9 V; the closest case is tt at 2.402 GHz, where code 8 counts 602.6 and passes on a
-count read high, as the allowance of 5 half counts provides for. `signoff/crossings.toml` met its five
-rows at the crossings where a case once failed (divider range, varactor reach, device stress, oxide and
-the counter chain).
+| Crossing row | Crossings | Least | Greatest |
+|---|---|---|---|
+| device_stress | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.62 | 1.98 |
+| divider_range | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low | 2 | 2 |
+| varactor_reach | sf_1v62_hot, ss_hot_low, ff_hot_high | 44.31 | 66.32 |
+| varactor_oxide | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.2509 | 1.8531 |
+| counter_chain_stress | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.4966 | 1.9086 |
+| wake_up_first_window | sf_1v62_hot | -5e-05 | -5e-05 |
+| wake_up_rails | sf_1v62_hot | 0.026 | 0.026 |
+| wake_up_counts_again | sf_1v62_hot | 1 | 1 |
+
+The macro bench counted 37, 36, 37 and 39 clk_div cycles over four reference cycles at code 8 (tt,
+ss_hot, ss_cold, ff_cold), and the tank model with the same logic settings 38, 36, 37 and 39. The
+fractional counts lie within 0.07 of each other. The whole bench took 405 to 578 CPU seconds a corner,
+of which the model's characterisation and counting run take about 50 s beside the transistor run. The
+power-down bench took 109 to 128 CPU seconds a corner, the wake-up bench 812 CPU seconds at ss_cold
+(578 s of wall time, its mid-count run beside the others). `signoff/crossings.toml` met its rows at the
+crossings where a case once failed (divider range, varactor reach, device stress, oxide and the counter
+chain) and the wake-up rows at sf, 1.62 V, 105 C.
 
 The planted faults are the tail mirror's diode drawn with ten fingers (startup_margin), the band search
 without its drift allowance (logic_bench) and the array's unit plates netlisted and drawn 3 um square
