@@ -24,6 +24,13 @@ rsource_n source_n tank_n 50
 * FIRST DIVIDER
 xqdiv tank_p tank_n i_p i_n q_p q_n ib_qdiv vdd 0 quad_divider
 
+* OUTPUT WIRING
+* The top level's estimated runs from the divider to its next stages, as in lo_analog.
+xw_i_p i_p 0 wire len=40
+xw_i_n i_n 0 wire len=40
+xw_q_p q_p 0 wire len=40
+xw_q_n q_n 0 wire len=40
+
 * BUFFERS
 xbufi i_p i_n lo_i_p lo_i_n ib_bufi vdd 0 lo_buffer
 xbufq q_p q_n lo_q_p lo_q_n ib_bufq vdd 0 lo_buffer
