@@ -6,15 +6,15 @@ vsupply vdd 0 {vdd}
 ibuffer vdd ib 50u
 
 * DIVIDER SOURCE
-* The latch output swings down from vdd through its 731 ohm load. The drawn
-* first divider gives 0.92 V a side at ff, 1.62 V, 105 C, res low on the VCO's
-* own tank, and 0.45 to 0.62 V on the specification's least input of 400 mV
-* peak-to-peak. 0.5 V lies in the second range, and 50 ps edges are its load
-* resistor on the buffer pair and its wiring.
+* The latch output swings down from vdd through its 599 ohm load (tt). The
+* drawn first divider gives 0.90 V a side at ff, 1.62 V, 105 C, res low on the
+* VCO's own tank, and 0.47 to 0.81 V on the specification's least input of
+* 400 mV peak-to-peak. 0.5 V lies in the second range, and 50 ps edges are its
+* load resistor on the buffer pair and its wiring.
 vsource_p source_p 0 pulse({vdd} {vdd-0.5} 0 50p 50p {0.5/fin-50p} {1/fin})
 vsource_n source_n 0 pulse({vdd-0.5} {vdd} 0 50p 50p {0.5/fin-50p} {1/fin})
-rsource_p source_p inp 731
-rsource_n source_n inn 731
+rsource_p source_p inp 599
+rsource_n source_n inn 599
 
 * BUFFER AND MIXER LOADS
 xbuffer inp inn outp outn ib vdd 0 lo_buffer

@@ -97,9 +97,10 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        low, 4.6 GHz gave 1.71 (the latch's own toggle near 2.69 GHz).
      - blocker
      - The latches ran on their own at 3.2 to 4.7 GHz at the output with a hold gain near 1 when hot, so
-       the window sat on the low skirt of the sensitivity curve. The replica now sets 0.58 mA a clocked
-       device at tt and the loads are 3 by 5.5 um (second divider 1.5 by 4 um), so the latches run at
-       2.1 to 3.0 GHz with a hold gain of 1.35 or more. Ratio 2 at every case below.
+       the window sat on the low skirt of the sensitivity curve. The replica current was lowered and the
+       loads lengthened (second divider 1.5 by 4 um), so the latches ran at 2.1 to 3.0 GHz with a hold
+       gain of 1.35 or more; finding 41 shortened the first divider's loads again. Ratio 2 at every case
+       below.
      - rows ``divider_range_fast_hot`` (ff_cold at 105 C, 1.62 and 1.98 V) and ``divider_range`` of the
        crossings configuration (ss, 1.98 V, -40 C, sf, 1.62 V, 105 C and ss, 1.62 V, 105 and -40 C, res
        and cap low), first found by ``make record-crossings`` (``runs/crossings.md``)
@@ -354,3 +355,8 @@ severity, what we changed, and the run that covers it. No limit of the specifica
      - 0.25 percent at codes 0, 8 and 15 and at 0.4, 0.9, 1.1 and 1.4 V, with the varactor's C-V
        taken at the amplitude.
      - the model rows of finding 30 and ``model_agreement``; the circuit rows of the calibration bench
+   * - 41
+     - With lo_analog's 6 fF output wires, the first divider gave 2.499 at ss_hot, 5.1 GHz.
+     - blocker
+     - Loads 4 um long (599 ohm), replica 1 um: divides 3.6 to 5.7 GHz at every sign-off corner and crossing.
+     - row ``divider_range``; divider bench with the wires

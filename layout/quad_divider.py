@@ -50,8 +50,8 @@ def terminals(unit):
     """Source strips, drain strip and gate pad of a generated unit on met1. A single finger has its
     source left and its drain right; a shared-drain unit has its drain in the middle."""
     boxes = shapes(unit, "met1")
-    strips = [b for b in boxes if b[1][1] - b[0][1] > 1.0]
-    pads = [b for b in boxes if b[1][1] - b[0][1] <= 1.0]
+    strips = [b for b in boxes if b[1][1] - b[0][1] > b[1][0] - b[0][0]]
+    pads = [b for b in boxes if b[1][1] - b[0][1] <= b[1][0] - b[0][0]]
     if len(strips) == 3:
         return [strips[0], strips[2]], strips[1], pads[0]
     return [strips[0]], strips[1], pads[0]
@@ -163,7 +163,7 @@ def latch(block, router, devices, y, nets):
     clocked = devices.get("nfet_01v8", "clocked_unit", w=6.5, l=0.15, nf=1, guard=0, botc=0)
     sense = shared_unit(devices, "sense_unit", 6)
     regen = shared_unit(devices, "latch_unit", 4)
-    load = devices.get("res_high_po_2p85", "load", l=5.15, guard=0)
+    load = devices.get("res_high_po_2p85", "load", l=4.0, guard=0)
 
     y = tap_row(block, router, y) + 0.3
     rows = [
@@ -196,7 +196,7 @@ def draw(block, devices):
     router = Router(block, trunks)
 
     # CLOCK BIAS
-    replica = devices.get("nfet_01v8", "replica", w=1.25, l=0.15, nf=1, guard=0, botc=0)
+    replica = devices.get("nfet_01v8", "replica", w=1, l=0.15, nf=1, guard=0, botc=0)
     bias = devices.get("res_high_po_0p35", "bias", l=20, guard=0)
     y = tap_row(block, router, 0.0) + 0.3
     y = pair_row(block, router, replica, y,
