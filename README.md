@@ -49,14 +49,14 @@ within 0.00014 counts of its settled state at ss_cold and at sf, 1.62 V, 105 C, 
 inside a count window every gate-driving net lies within 0.026 V of a rail and the logic counts
 again on the next wake-up.
 
-The figures below were printed by `.ci/run` on a clean clone of commit 8b43350 with an empty HOME and
+The figures below were printed by `.ci/run` on a clean clone of commit 1d8ac72 with an empty HOME and
 CI=true, and are read from `build/signoff/*/spec/values.csv` of that run. All eleven configurations
 ended SIGNOFF PASS: the nine block configurations, `signoff/lo.toml` with 56 of 56 rows met and its
 three faults caught, and `signoff/crossings.toml` with 8 of 8 rows met; `signoff/pending` lists the
-undrawn divide-by-4 and two earlier items. The whole run took 59 minutes on 8 cores (257 CPU minutes):
-the spec check of lo.toml 2028 s, its three faults 189 s, the crossings 1112 s. That is above the aim of
-30 minutes on 8 cores and about 200 CPU minutes on 2; the macro bench on the larger extraction (405 to
-578 CPU s a corner) and the wake-up bench (812 CPU s a corner) are the long poles.
+undrawn divide-by-4 and two earlier items. The whole run took 50 minutes on 8 cores (235 CPU minutes):
+the spec check of lo.toml 1915 s, its three faults 168 s, the crossings 682 s. That is above the aim of
+30 minutes on 8 cores and about 200 CPU minutes on 2; the macro bench (390 to 555 CPU s a corner) and
+the wake-up bench (799 CPU s) are the long poles.
 
 The Source column says what each figure was simulated on. Extracted means the drawn blocks as
 extracted, with the divide-by-4 and the top-level wires on their schematic;
@@ -68,39 +68,39 @@ equation, not a periodic noise analysis.
 
 | Row | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| band_2g400, margin at 2.400 GHz (MHz) | extracted | at least 0 | 50.57 | 70.17 | 57.10 | 47.48 |
-| band_2g4835, margin at 2.4835 GHz (MHz) | extracted | at least 0 | 62.24 | 71.73 | 64.98 | 53.55 |
+| band_2g400, margin at 2.400 GHz (MHz) | extracted | at least 0 | 50.58 | 70.03 | 57.01 | 47.22 |
+| band_2g4835, margin at 2.4835 GHz (MHz) | extracted | at least 0 | 62.27 | 71.69 | 65.00 | 53.28 |
 | tuning_monotonic, least fall over 0.4 to 1.4 V (MHz/V) | extracted | above 0 | 2.85 | 16.55 | 0.15 | 0.10 |
 | tuning_monotonic_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V (MHz/V) | extracted | above 0 |  |  |  | 30.95, 15.65 |
-| startup_margin, code 15, 1.4 V | extracted | at least 2 |  | 2.263 |  |  |
+| startup_margin, code 15, 1.4 V | extracted | at least 2 |  | 2.266 |  |  |
 | divider_range, ratio at 4.6, 4.85 and 5.1 GHz, 400 mVpp | extracted | 1.999 to 2.001 | 2.000 | 2.000 | 2.000 | 2.000 |
 | divider_range_fast_hot, ff_cold at 105 C, 1.62 and 1.98 V | extracted | 1.999 to 2.001 |  |  |  | 2.000 |
-| counter_clock_ratio, 4.6 to 5.1 GHz | extracted | 15.9 to 16.1 | 15.999 | 15.997 to 15.998 | 15.999 | 16.000 |
+| counter_clock_ratio, 4.6 to 5.1 GHz | extracted | 15.9 to 16.1 | 15.999 to 16.000 | 15.997 to 15.998 | 15.998 to 15.999 | 16.000 |
 | counter_clock_ratio_fast_hot | extracted | 15.9 to 16.1 |  |  |  | 16.000 |
-| iq_error (deg) | extracted | within 3 | -0.446 | -0.897 | -0.462 | -0.133 |
+| iq_error (deg) | extracted | within 3 | -0.351 | -0.693 | -0.358 | -0.062 |
 | phase_noise at 1 MHz from 2.44 GHz, estimate (dBc/Hz) | extracted | at most -94 | -109.5 | -105.5 | -109.8 | -112.2 |
-| supply_power after the count window (mW) | extracted | at most 40 | 23.39 |  |  |  |
-| macro_corners, whole macro I/Q error (deg) | extracted | within 3 | -0.399 | -0.751 | -0.393 | -0.127 |
-| count_agreement, transistors minus model (counts) | extracted and model | within 1 | -1 | 0 | 0 | 0 |
-| count_agreement_fraction, clk_div periods in the window (counts) | extracted and model | within 0.25 | 0.036 | -0.045 | 0.069 | 0.068 |
-| varactor_reach, code kept for 2.400 GHz (MHz) | extracted | at least 0 | 108.17 | 96.31 | 142.63 | 91.20 |
-| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | extracted | at least 0 |  |  |  | 13.42 |
+| supply_power after the count window (mW) | extracted | at most 40 | 24.77 |  |  |  |
+| macro_corners, whole macro I/Q error (deg) | extracted | within 3 | -0.305 | -0.564 | -0.292 | -0.064 |
+| count_agreement, transistors minus model (counts) | extracted and model | within 1 | 0 | 0 | 0 | 0 |
+| count_agreement_fraction, clk_div periods in the window (counts) | extracted and model | within 0.25 | 0.033 | -0.051 | 0.063 | 0.069 |
+| varactor_reach, code kept for 2.400 GHz (MHz) | extracted | at least 0 | 108.16 | 96.23 | 142.63 | 91.17 |
+| varactor_reach_fast_hot, ff_cold at 1.62 V, 105 C (MHz) | extracted | at least 0 |  |  |  | 13.43 |
 | device_stress, peak device voltage of the tank (V) | extracted | at most 1.98 | 1.800 | 1.620 | 1.620 | 1.980 |
 | device_stress_fast_hot and _slow_high_supply (V) | extracted | at most 1.98 |  |  | 1.980 | 1.620, 1.980 |
-| counter_chain_stress, converter and divide-by-4 (V) | extracted | at most 1.98 | 1.706 | 1.549 | 1.721 | 1.879 |
+| counter_chain_stress, converter and divide-by-4 (V) | extracted | at most 1.98 | 1.706 | 1.546 | 1.686 | 1.879 |
 | counter_chain_stress at 105 C and at ss 1.98 V (V) | extracted | at most 1.98 |  |  | 1.877 | 1.813 |
 | varactor_oxide, gate to n-well (V) | extracted | at most 1.98 | 1.566 | 1.384 | 1.512 | 1.697 |
 | varactor_oxide_high_supply, 1.98 V at -40 and 105 C (V) | extracted | at most 1.98 |  |  | 1.873, 1.745 | 1.697, 1.582 |
-| tuning_port_settling, 0.9 and 1.3 V (ns) | extracted | at most 75 | 16.2, 54.4 | 25.4, 60.3 | 17.2, 52.3 | 11.1, 44.2 |
-| hold_settled, vtune against vref_cal at the first window (mV) | extracted | at most 10 |  | 0.17 | 3.08 |  |
-| model_agreement, code 8, 0.9 V (%) | model and extracted | within 1 | -0.063 | 0.046 | -0.043 | -0.067 |
-| model_agreement at code 0, code 15, 0.4, 1.1 and 1.4 V, worst (%) | model and extracted | within 0.25 | -0.087 | -0.149 | -0.134 | -0.131 |
-| array_span, model's code 0 minus code 15 at 0.9 V (MHz) | model | at least 655 | 756.8 | 813.9 | 829.1 | 703.9 |
+| tuning_port_settling, 0.9 and 1.3 V (ns) | extracted | at most 75 | 16.2, 54.4 | 25.4, 59.4 | 17.2, 52.3 | 11.1, 44.2 |
+| hold_settled, vtune against vref_cal at the first window (mV) | extracted | at most 10 |  | 0.08 | 3.07 |  |
+| model_agreement, code 8, 0.9 V (%) | model and extracted | within 1 | -0.060 | 0.050 | -0.043 | -0.062 |
+| model_agreement at code 0, code 15, 0.4, 1.1 and 1.4 V, worst (%) | model and extracted | within 0.25 | -0.083 | -0.154 | -0.136 | -0.126 |
+| array_span, model's code 0 minus code 15 at 0.9 V (MHz) | model | at least 655 | 756.2 | 813.4 | 828.7 | 703.8 |
 | calibration_time, 2.402 and 2.480 GHz (us) | model | at most 20 | 15.87 | 15.87 | 15.87 | 15.87 |
-| calibration_band, 2.402 and 2.480 GHz (MHz) | model | at least 0 | 22.03, 50.31 | 71.78, 62.21 | 21.57, 34.28 | 23.50, 33.40 |
-| calibration_circuit_hold_voltage, kept code at 0.9 V above the target, 2.402 and 2.480 GHz (MHz) | extracted | at least 12 | 18.36, 70.36 | 71.45, 35.87 | 39.37, 64.05 | 44.75, 63.36 |
-| calibration_circuit_reach, kept code at 1.4 V below the target (MHz) | extracted | at least 10 | 195.58, 166.45 | 144.33, 192.17 | 221.64, 220.67 | 148.91, 149.19 |
-| calibration_drift_room, every channel, worst rounding (MHz) | model | at least 10 | 43.3 | 97.4 | 21.7 | 17.4 |
+| calibration_band, 2.402 and 2.480 GHz (MHz) | model | at least 0 | 22.10, 50.30 | 71.58, 62.22 | 21.70, 34.30 | 23.34, 33.23 |
+| calibration_circuit_hold_voltage, kept code at 0.9 V above the target, 2.402 and 2.480 GHz (MHz) | extracted | at least 12 | 18.37, 70.30 | 71.56, 35.82 | 39.56, 64.13 | 44.24, 62.82 |
+| calibration_circuit_reach, kept code at 1.4 V below the target (MHz) | extracted | at least 10 | 195.54, 166.49 | 144.06, 192.02 | 221.42, 220.53 | 149.38, 149.70 |
+| calibration_drift_room, every channel, worst rounding (MHz) | model | at least 10 | 43.3 | 97.6 | 19.4 | 17.1 |
 | calibration_restart_bias, calibration_restart_search | model | 1 | 1 | 1 | 1 | 1 |
 | powerdown_analog_typical and _corners, en low, ibias present or stopped (uA) | extracted | at most 0.4 at tt, 5 | 0.0304 | 0.0770 | 0.0221 | 0.0197 |
 | powerdown_analog_fast_hot, ff_cold at 1.98 V, 105 C (uA) | extracted | at most 5 |  |  |  | 3.185 |
@@ -116,19 +116,19 @@ equation, not a periodic noise analysis.
 |---|---|---|---|
 | device_stress | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.62 | 1.98 |
 | divider_range | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low | 2 | 2 |
-| varactor_reach | sf_1v62_hot, ss_hot_low, ff_hot_high | 44.31 | 66.32 |
-| varactor_oxide | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.2509 | 1.8531 |
-| counter_chain_stress | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.4966 | 1.9086 |
+| varactor_reach | sf_1v62_hot, ss_hot_low, ff_hot_high | 44.3 | 66.34 |
+| varactor_oxide | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.2509 | 1.853 |
+| counter_chain_stress | ss_1v98_cold_low, sf_1v62_hot, ss_hot_low, ss_cold_low, ff_cold_high, ff_hot_high | 1.4963 | 1.9086 |
 | wake_up_first_window | sf_1v62_hot | -5e-05 | -5e-05 |
 | wake_up_rails | sf_1v62_hot | 0.026 | 0.026 |
 | wake_up_counts_again | sf_1v62_hot | 1 | 1 |
 
-The macro bench counted 37, 36, 37 and 39 clk_div cycles over four reference cycles at code 8 (tt,
-ss_hot, ss_cold, ff_cold), and the tank model with the same logic settings 38, 36, 37 and 39. The
-fractional counts lie within 0.07 of each other. The whole bench took 405 to 578 CPU seconds a corner,
-of which the model's characterisation and counting run take about 50 s beside the transistor run. The
-power-down bench took 109 to 128 CPU seconds a corner, the wake-up bench 812 CPU seconds at ss_cold
-(578 s of wall time, its mid-count run beside the others). `signoff/crossings.toml` met its rows at the
+The macro bench counted 38, 36, 36 and 39 clk_div cycles over four reference cycles at code 8 (tt,
+ss_hot, ss_cold, ff_cold), and the tank model with the same logic settings 38, 36, 36 and 39. The
+fractional counts lie within 0.07 of each other. The whole bench took 390 to 555 CPU seconds a corner,
+of which the model's characterisation and counting run take about 45 s beside the transistor run. The
+power-down bench took 110 to 122 CPU seconds a corner, the wake-up bench 799 CPU seconds at ss_cold
+(574 s of wall time, its mid-count run beside the others). `signoff/crossings.toml` met its rows at the
 crossings where a case once failed (divider range, varactor reach, device stress, oxide and the counter
 chain) and the wake-up rows at sf, 1.62 V, 105 C.
 
