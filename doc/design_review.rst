@@ -356,7 +356,7 @@ severity, what we changed, and the run that covers it. No limit of the specifica
        taken at the amplitude.
      - the model rows of finding 30 and ``model_agreement``; the circuit rows of the calibration bench
    * - 41
-     - With lo_analog's 6 fF output wires, the first divider gave 2.499 at ss_hot, 5.1 GHz.
+     - lo_analog's 6 fF output wires stopped the first divider at ss_hot, 5.1 GHz (ratio 2.499).
      - blocker
-     - Loads 4 um long (599 ohm), replica 1 um: divides 3.6 to 5.7 GHz at every sign-off corner and crossing.
+     - Loads 4 um (599 ohm), replica 1 um: divides 3.6 to 5.7 GHz at every sign-off case.
      - row ``divider_range``; divider bench with the wires
