@@ -146,7 +146,7 @@ Recorded runs outside CI, each made by its make target on the drawn netlists:
 | `runs/power_up_ss_cold.md` | supply, ibias and vref_cal from 0 V: tail gate settled at 2.88 us, amplitude at 3.48 us; first window (8 to 10 us) counts 585.855 against 585.856 settled; the filtered vref_cal is within 1 mV only at 8.28 us, a missed criterion listed in `signoff/pending` |
 | `runs/input_sensitivity.md` | vctrl up to 759 MHz/V, vref_cal 536 MHz/V, ibias 5.5 MHz/uA and vdd 187 MHz/V at the VCO, with the noise and drift allowed on each |
 | `runs/varactor_gate_dc.md` | gate DC against gbias at code 0 over 5 us, every corner (made before the vref_cal filter) |
-| `runs/crossings.md` (commit d7b54af) | the short benches at every crossing of the specification's ranges, every row met; least varactor reach 13.43 MHz at ff, 1.62 V, 105 C; first divider ratio 2 at every crossing with the top level's wires on its outputs |
+| `runs/crossings.md` (commit 1d8ac72) | the short benches at every crossing of the specification's ranges, every row met; least varactor reach 13.43 MHz at ff, 1.62 V, 105 C; first divider ratio 2 at every crossing with the top level's wires on its outputs |
 
 Rows that are not met or not built yet stand in `signoff/pending` with their reason, and CI prints
 that list after the sign-off run.
