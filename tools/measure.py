@@ -142,6 +142,7 @@ def phase_error_deg(time, i_p, i_n, q_p, q_n, cycles=None, stop=None):
     rising crossing of Q = q_p - q_n is taken as a lag over that I cycle.
     The result is the lag minus 90, wrapped into (-180, 180]. Q lagging I by
     exactly 90 degrees gives 0, Q lagging by 92 gives +2 and by 88 gives -2.
+    Falling crossings are not measured.
     """
     time = np.asarray(time, dtype=float)
     if stop is not None and time[-1] < stop * (1.0 - 1.0e-9):

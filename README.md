@@ -64,7 +64,9 @@ model means the Verilog-A tank model (`model/tank.va`, `doc/model.md`), whose pa
 measures on the extracted blocks at that corner; RTL means the band-search logic in its testbench; flow
 means the routed band-search logic. signoff's own tables call every figure "schematic" (a 'tool:' row
 of `signoff/pending`). The phase-noise rows are estimates from .noise at the DC point with the tank
-equation, not a periodic noise analysis.
+equation, not a periodic noise analysis. The I/Q rows here and in the datasheet (iq_error,
+iq_error_mismatch, macro_typical and macro_corners) are the lag between rising zero crossings of I
+and Q; falling crossings are not measured.
 
 | Row | Source | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|

@@ -75,6 +75,9 @@ and where the figure comes from: the extracted layout of the tank's four blocks 
 schematic, the tank model, the RTL or the routed netlist. Rows that are not built yet stand open
 with their reason.
 
+The I/Q rows (iq_error, iq_error_mismatch, macro_typical and macro_corners) are the lag between
+rising zero crossings of I and Q; falling crossings are not measured.
+
 {{ROWS}}
 
 Figures at each corner:

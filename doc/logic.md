@@ -68,7 +68,7 @@ With override_en high the code follows code_override and no search runs. Windows
 
 ## d_cosim wrapper
 
-vlnggen reorders the ports of a top module, so `band_search_cosim` has exactly one input vector `din[20:0]` and one output vector `dout[16:0]`. d_cosim connects each vector from its MSB, so the first node of the input list is din[20] and the first node of the output list is dout[16].
+vlnggen reorders the ports of a top module, so `band_search_cosim` has exactly one input vector `din[21:0]` and one output vector `dout[16:0]`. d_cosim connects each vector from its MSB, so the first node of the input list is din[21] and the first node of the output list is dout[16].
 
 | Bits | Signal |
 |---|---|
@@ -80,6 +80,7 @@ vlnggen reorders the ports of a top module, so `band_search_cosim` has exactly o
 | din[5] | window_short |
 | din[9:6] | code_override[3:0] |
 | din[20:10] | target[10:0] |
+| din[21] | en |
 | dout[3:0] | code[3:0] |
 | dout[4] | hold |
 | dout[5] | cal_done |
