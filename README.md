@@ -49,14 +49,14 @@ within 0.00014 counts of its settled state at ss_cold and at sf, 1.62 V, 105 C, 
 inside a count window every gate-driving net lies within 0.026 V of a rail and the logic counts
 again on the next wake-up.
 
-The figures below were printed by `.ci/run` on a clean clone of commit 1d8ac72 with an empty HOME and
+The figures below were printed by `.ci/run` on a clean clone of commit 623df80 with an empty HOME and
 CI=true, and are read from `build/signoff/*/spec/values.csv` of that run. All eleven configurations
 ended SIGNOFF PASS: the nine block configurations, `signoff/lo.toml` with 56 of 56 rows met and its
 three faults caught, and `signoff/crossings.toml` with 8 of 8 rows met; `signoff/pending` lists the
-undrawn divide-by-4 and two earlier items. The whole run took 50 minutes on 8 cores (235 CPU minutes):
-the spec check of lo.toml 1915 s, its three faults 168 s, the crossings 682 s. That is above the aim of
-30 minutes on 8 cores and about 200 CPU minutes on 2; the macro bench (390 to 555 CPU s a corner) and
-the wake-up bench (799 CPU s) are the long poles.
+undrawn divide-by-4 and two earlier items. The whole run took 41 minutes on 8 cores (191 CPU minutes):
+the spec check of lo.toml 1567 s, its three faults 130 s, the crossings 603 s. That is within about
+200 CPU minutes on 2 cores but above the aim of 30 minutes on 8; the macro and wake-up benches are the
+long poles.
 
 The Source column says what each figure was simulated on. Extracted means the drawn blocks as
 extracted, with the divide-by-4 and the top-level wires on their schematic;
